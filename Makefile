@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS = drt__tap_1 drt__c2_1 drt__nor2b_1
+
+LAYOUT = layout/rules.tcl layout/draw.tcl layout/make.tcl
+VIEWS = $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef)
+
+PYTHON = build/venv/bin/python
+SIGNOFF = signoff run signoff/dualrail.toml
+
+# run $(2) as timed stage $(1)
+stage = (start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(($$(date +%s) - start)) s"; exit $$status)
+
+.PHONY: all lef venv test signoff clean
+
+all: $(VIEWS)
+
+# layout
+.SECONDEXPANSION:
+build/mag/%.mag build/gds/%.gds build/lef/%.lef: $$(wildcard layout/cells/$$*.tcl) $(LAYOUT)
+	@test -f layout/cells/$*.tcl || { echo "$*: there is no layout script layout/cells/$*.tcl" >&2; exit 1; }
+	@mkdir -p build/log
+	@rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
+	@echo "magic $*"
+# magic's exit status can't be trusted, so the three views are checked instead
+	@CELL=$* OUT=build magic -dnull -noconsole -rcfile $(MAGICRC) layout/make.tcl \
+		</dev/null >build/log/$*.magic.log 2>&1 || true
+	@for view in mag/$*.mag gds/$*.gds lef/$*.lef; do \
+		test -s build/$$view || { \
+			grep -i failed build/log/$*.magic.log >&2; \
+			echo "$*: magic wrote no build/$$view (log in build/log/$*.magic.log)" >&2; \
+			rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef; \
+			exit 1; }; \
+	done
+
+lef: $(CELLS:%=build/lef/%.lef)
+	cp build/lef/drt__*.lef lef/
+
+# python
+venv: build/venv/.installed
+
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# checks
+test: venv all
+	@status=0; \
+	$(call stage,pytest,$(PYTHON) -m pytest tests) || status=1; \
+	$(call stage,signoff,$(SIGNOFF)) || status=1; \
+	exit $$status
+
+signoff:
+	@$(call stage,signoff,$(SIGNOFF))
+
+clean:
+	rm -rf build

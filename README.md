@@ -1,0 +1,44 @@
+# dualrail-tiles
+
+dualrail-tiles is a hard macro for smart-card cryptography. It contains four secured NAND slices in dual-rail return-to-zero logic with completion detection. The slices are tiled from the project's own SKY130 leaf cells, which are drawn by Magic Tcl scripts and named drt__NAME_DRIVE (for example drt__c2_1).
+
+## Tools
+
+The following tools must be on the PATH:
+
+- Magic
+- ngspice
+- Netgen
+- KLayout
+- OpenROAD
+- Yosys
+- Icarus Verilog
+- Python 3, with the packages in requirements.txt
+- signoff, the project's sign-off command
+
+signoff is installed on the machine and is not part of the repository. The Python packages are installed in a virtual environment under build/venv, which the Makefile creates. The SKY130 PDK is read from PDK_ROOT (/opt/pdk when unset).
+
+## Use
+
+`make` builds every view of every cell (Magic layout, GDS and LEF) into build/. Cells are built in parallel when make is given -j.
+
+`make test` builds what is missing, runs the tests and then the whole sign-off, `signoff run signoff/dualrail.toml`.
+
+## Sign-off
+
+The library is signed off only when the last line of `signoff run signoff/dualrail.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that every failure stands in signoff/pending, with one row and its reason for each open item. It is not a sign-off.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| layout/ | Magic Tcl scripts: design rules, drawing procedures and one script per cell in layout/cells/ |
+| cells/ | hand-written schematics of the leaf cells (CDL) |
+| lef/ | committed LEF views of the cells and the site (site.lef) |
+| signoff/ | sign-off configuration, limits and the pending list |
+| dualrail/ | Python package: the project's own checks and measurements, and later the characteriser and view writers |
+| tests/ | pytest tests, their cases and fixtures, and the faults planted by the sign-off |
+| doc/ | documentation |
+| flow/ | OpenROAD and KLayout scripts for the placed and routed block |
+| benches/ | ngspice decks of the project's own benches |
+| build/ | everything built, never committed |
