@@ -5,7 +5,15 @@ import pytest
 
 from dualrail import rules
 
-CASES = Path(__file__).parent / "cases"
+TABLE = Path(__file__).resolve().parent.parent / "layout" / "rules.tcl"
+
+
+def copy_table(tmp_path, old, new):
+    text = TABLE.read_text()
+    assert old in text
+    path = tmp_path / "rules.tcl"
+    path.write_text(text.replace(old, new, 1))
+    return path
 
 
 def test_table_reads():
@@ -35,15 +43,15 @@ def test_missing_table(tmp_path):
         rules.get("site", path)
 
 
-def test_garbled_value():
-    path = CASES / "rules_garbled.tcl"
+def test_garbled_value(tmp_path):
+    path = copy_table(tmp_path, "drt::rule site         0.46", "drt::rule site         wide")
     with pytest.raises(rules.RuleError, match=re.escape(str(path))) as error:
         rules.get("site", path)
     assert "'wide' is not a number" in str(error.value)
 
 
-def test_required_rule_removed():
-    path = CASES / "rules_without_lu_magic.tcl"
+def test_required_rule_removed(tmp_path):
+    path = copy_table(tmp_path, "drt::rule lu_magic", "# drt::rule lu_magic")
     with pytest.raises(rules.RuleError, match=re.escape(str(path))) as error:
         rules.get("site", path)
     assert "lu_magic is not in the rule table" in str(error.value)

@@ -117,9 +117,11 @@ drt::pin A [expr {$c1 - $pad}] [expr {$ya - $half}] [expr {$c5 + $pad}] [expr {$
 drt::pin B [expr {$c2 - $pad}] [expr {$yb - $half}] [expr {$c8 + $pad}] [expr {$yb + $half}] input
 drt::pin Y [expr {$s6 - $pad}] [expr {$ya - $half}] [expr {$s9 + $half}] [expr {$ya + $half}] output
 
-# inner nets, read by the benches
+# inner nets, read by the benches, on the li1 of their pads clear of any contact
+set below [expr {$yn0 - $pad + 0.02}]
+set above [expr {$yp0 + $pad - 0.02}]
 drt::name n $s3 $ylow
-foreach {net x y} [list m1 $s1 $yn0 m2 $s3 $yn0 m3 $s5 $yn0 m4 $s7 $yn0 \
-                        m5 $s1 $yp0 m6 $s3 $yp0 m7 $s5 $yp0 m8 $s7 $yp0] {
+foreach {net x y} [list m1 $s1 $below m2 $s3 $below m3 $s5 $below m4 $s7 $below \
+                        m5 $s1 $above m6 $s3 $above m7 $s5 $above m8 $s7 $above] {
     drt::name $net $x $y
 }

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The table holds every finding against the design, with the case that fails, its
+severity, the fix or the reason there is none, and the test or run that covers
+it. A part that is not built yet stands in ``signoff/pending`` under the name
+given.
+
+Findings 1 to 8 are those of the design review of the architecture, which
+describes each in full, and their figures come from that review's probes.
+Findings 9 to 13 came up while the template and the first three cells were
+built. Findings 14 to 16 are the cases of the second review of the plan. They
+came from reading the plan, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Every sequence of up to three of the slice's 16 cycle kinds is 4,368
+       transients a corner, 1.2 to 4 hours on one core against 60 minutes for
+       the whole CI.
+     - high
+     - One transient through a de Bruijn sequence of cycle kinds, of order 3
+       for single cells and order 2 for the slice, CDET2 and the macro.
+     - The memoryless bench, not built yet (``dualrail:spec:memoryless_*``).
+   * - 2
+     - The first draft gave ``tapcell -distance`` a 28.52 um pitch. OpenROAD
+       placed the first tap at 28.52 um and the rest every 57.04 um, Magic
+       raised LU.2 at 28.3 um, and four of ten rows of a 42 um core got no
+       tap.
+     - high
+     - D is the largest distance that keeps every diffusion within reach of a
+       tap contact in its own row, with ``drt__tap_1`` as endcap and no credit
+       for neighbouring rows (the cell template, section Taps).
+     - ``tests/test_taps.py`` now, and the routed check later
+       (``dualrail:routed``).
+   * - 3
+     - A Z-removal path that conducts only where its node would float needs two
+       series devices, whose own middle node floats. In state (1, 1, 1) it sat
+       at 0.68 V after A first and 1.74 V after B first.
+     - high
+     - One device of the opposite type from each mid node to ``n``, gated by
+       the branch's rail-side input, with the keeper split into two branches.
+       ``drt__c2_1`` is drawn so.
+     - ``memoryless_c2`` on the extracted cell, with the
+       ``c2_no_zero_removal`` fault caught, not built yet
+       (``dualrail:spec:memoryless_c2``, ``brief:fault:c2_no_zero_removal``).
+   * - 4
+     - Loading the combined models took 7.6 to 10.2 s an ngspice process. One
+       process for each of 102 tables a corner spent 33 minutes on loading
+       alone against a 12-minute budget.
+     - high
+     - One process for each cell and corner, with delay, transition and power
+       of an arc from the same transients.
+     - The characteriser, not built yet (``dualrail:liberty``).
+   * - 5
+     - One 4 ns transient of a 720-device stand-in macro took 11 s, so a 7 x 7
+       index over 80 arc edges at two corners needs about 24 hours of one core.
+     - high
+     - Two slews and two loads for the macro, with every bit and ``ACK``
+       measured in shared transients.
+     - The macro, not built yet (``brief:cell:drt__nand_array4``).
+   * - 6
+     - A fault patched into a copy without a ``build`` key meets the old GDS,
+       so the extraction match fails instead of the named row.
+     - medium
+     - Every fault remakes its patched views by relative paths, and benches
+       read their nodes from the extracted netlist, with inner nets labelled in
+       the layout.
+     - The faults check, once ``c2_no_zero_removal`` comes with the memoryless
+       bench (``brief:fault:*``).
+   * - 7
+     - Single-rail, the kit ``nand2_1`` draws 1.9e-20 C in code (0, 0) and
+       1.23e-14 C in code (1, 1). Its dB figure was 58.2 dB with 10 ns cycles
+       and 55.2 dB with 20 ns, so it measures the cycle length.
+     - medium
+     - Both gates are reported by the spread (Qmax - Qmin) / mean, the idle
+       code is printed as leakage, and the cross-check is made at code (1, 1).
+     - The charge bench, not built yet (``brief:bench:kit_nand2``).
+   * - 8
+     - An ``nfet_01v8`` of W = 0.36 um and L = 0.15 um stops ngspice with
+       "could not find a valid modelname", because the ``libs.tech/combined``
+       bins at that length start at 0.42 um.
+     - high
+     - Every device is at least 0.42 um wide, and ``drt::check_width`` refuses
+       a narrower one.
+     - ``tests/test_rules.py`` now, where widths of 0.415 and 0.36 um are
+       refused, and the logic check later (``dualrail:logic``).
+   * - 9
+     - With a master that declared SYMMETRY Y alone, ``tapcell`` left every
+       flipped row without taps or endcaps.
+     - high
+     - Every cell's LEF declares SYMMETRY X Y.
+     - ``tests/test_taps.py``, whose model leaves flipped rows empty for a
+       master without SYMMETRY X, and the routed check later
+       (``dualrail:routed``).
+   * - 10
+     - The tap distance taken as the reach less half a tap width is 30 sites,
+       one short of the largest distance that meets the reach.
+     - low
+     - D = floor((reach + contact / 2) / site), which is 31 sites.
+     - ``tests/test_taps.py``, where 31 sites pass and 32 fail.
+   * - 11
+     - With the implant edges on the cell boundary, a tap's implant touched its
+       neighbour's at one corner, and the kit's KLayout deck reported nsdm.2 and
+       psdm.2.
+     - high
+     - Implants extend 0.19 um past the row edges, and the tap carries an
+       island of the opposite implant around each tap.
+     - The drc and abutment checks of ``signoff run signoff/dualrail.toml``,
+       which pass for the three cells.
+   * - 12
+     - The architecture (section Budgets) says the binding slice area of
+       120 um2 allows 64 sites. Two rows of 32 sites are 8.16 x 14.72 =
+       120.1 um2, and two rows of 31 sites (116.4 um2) are the most. With four
+       ``drt__c2_1`` of 11 sites and one tap in each row, 16 sites remain for
+       ``drt__or3b_1`` and ``drt__or3dummy_1`` together.
+     - medium
+     - None yet.
+     - The slice's area row (``dualrail:spec:area_slice``).
+   * - 13
+     - In the netlist that ``signoff extract`` writes for ``drt__c2_1``, A
+       carries 1.99 fF of wiring capacitance and B 2.23 fF, because B's line
+       is longer and runs beside the Y connection. ``input_cap_c2`` allows
+       1 %.
+     - medium
+     - None yet. The A and B wiring must be matched in the layout once the
+       bench has measured it.
+     - The input capacitance bench, not built yet
+       (``dualrail:spec:input_cap_c2``).
+   * - 14
+     - The slice's ``input_cap`` and ``charge`` rows judge wires only inside
+       the slice, and ``balance_array4`` sees devices alone. A macro whose Y1
+       wire for one bit had 5 fF more than its Y0 wire would draw about 9 fC
+       more in three codes than in the fourth and still pass every row.
+     - high
+     - When the macro is built, each rail pair's wires in the macro must be
+       matched, and ``charge`` and ``input_cap`` must run on the extracted
+       macro for each bit, with the slice's limits.
+     - The macro, not built yet (``brief:case:macro_rail_wires``).
+   * - 15
+     - The memoryless bench as planned compares a node only within one cycle
+       kind. NULL after code 00 and NULL after code 11 are the same state but
+       are never compared, nor are A-first and B-first arrivals at one VALID
+       state, so a node left at different voltages and then driven by the next
+       edge passes.
+     - high
+     - The bench must group samples by protocol state alone, settled NULL
+       included, and take the largest difference within each group.
+     - The memoryless bench, not built yet
+       (``brief:case:memoryless_state_groups``).
+   * - 16
+     - The completion tree pairs slices 0 and 1 in one CDET2 and slices 2 and
+       3 in the other. Exchanging slices 0 and 2 needs a CDET2 that joins
+       slices 2 and 1, so the planned check (any two slices) fails for four of
+       the six pairs however the macro is drawn.
+     - medium
+     - ``balance_array4`` must require the exchanges that the tree has, slice
+       0 with 1, 2 with 3, and the pair (0, 1) with the pair (2, 3).
+     - The macro, not built yet (``brief:case:array4_exchanges``).

@@ -1,0 +1,252 @@
+Cell template
+=============
+
+Every cell of the drt library is drawn on one template of 12 tracks. Its
+numbers are held in the rule table ``layout/rules.tcl``, each with its reason,
+and the drawing procedures in ``layout/draw.tcl`` read them from there.
+
+Site
+----
+
+Cells are placed on the site ``unit12t``, which ``lef/site.lef`` declares as
+0.46 x 4.08 um, CLASS CORE and SYMMETRY Y. The height is 12 tracks of 0.34 um,
+the routing pitch of li1 and met1.
+
+Every cell's LEF declares SYMMETRY X Y. OpenROAD's ``tapcell`` puts a cell into
+a flipped (MX) row only when its master declares SYMMETRY X, and a probe of
+``tapcell`` with a master that declared SYMMETRY Y alone left every flipped row
+without taps or endcaps.
+
+Rails and pins
+--------------
+
+The VSS and VDD rails are met1, 0.48 um wide, centred on the bottom and top
+edges of the cell so that each is shared with the neighbouring row. An li1
+strap 0.17 um wide lies under each rail and is joined to it by an mcon at every
+site centre.
+
+Signal pins are on li1, on the grid x = 0.23 + 0.46 i, y = 0.17 + 0.34 j.
+Every pin must cover at least two grid points, and ``drt::pin`` refuses a pin
+that does not.
+
+Every cell has the following supply and body ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 40
+
+   * - port
+     - layer
+     - use
+   * - VDD
+     - met1
+     - power rail
+   * - VSS
+     - met1
+     - ground rail
+   * - VPB
+     - nwell
+     - body of the p-devices
+   * - VNB
+     - pwell
+     - body of the n-devices (the substrate)
+
+Wells and implants
+------------------
+
+The nwell starts at y = 1.87 um and extends 0.19 um past the top edge and past
+both sides, so that a one-site cell meets nwell.1 and the wells of adjacent
+cells and rows merge. The pwell below it carries the VNB label.
+
+The implants are written as Magic mask hints across the whole cell width and
+also extend 0.19 um past the row edges. nsdm runs from below the cell up to the
+nwell edge, and psdm from the nwell edge to above the cell.
+
+``drt__tap_1`` keeps these bands at the row edges and carries an island of the
+opposite implant around each tap, psdm around the substrate tap under VSS and
+nsdm around the well tap under VDD. An earlier draft with the implant edges on
+the cell boundary gave nsdm.2 and psdm.2 errors where a tap's implant met its
+neighbour's at one corner.
+
+Devices
+-------
+
+Every device is ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` with
+L = 0.15 um. The least width is 0.42 um for both types, because the kit's
+``libs.tech/combined`` models have no bin below it at that length (the
+architecture, section Template, and the design review of the architecture,
+finding 8). Diffusion strips are drawn through ``drt::check_width``, which
+refuses a narrower device.
+
+Along a device row, a contact centre lies 0.215 um from a gate beside it
+(licon.11) and 0.295 um from a gate that passes the end of its strip (licon.5c
+and poly.4). Two gates whose contacts sit in different pad rows are at least
+0.48 um apart (poly.2).
+
+Side clearances
+---------------
+
+Each layer keeps half of its spacing rule from the cell sides, so any two cells
+abut in any flip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 30
+
+   * - layer
+     - clearance (um)
+     - half of
+   * - diffusion
+     - 0.135
+     - diff/tap.3
+   * - poly
+     - 0.105
+     - poly.2
+   * - li1
+     - 0.085
+     - li.3
+   * - met1
+     - 0.07
+     - met1.2
+
+Rows
+----
+
+A full cell has two n rows and two p rows. The outer rows (n0 and p0) lie next
+to their rails and the inner rows (n1 and p1) on either side of the nwell edge.
+Poly contacts sit in two pad rows between the inner rows, and an li1 channel
+runs between the contact pads of each pair of rows of one type. The gate ends
+of the outer rows keep the poly side clearance from the cell edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 50
+
+   * - feature
+     - y (um)
+     - set by
+   * - n0 diffusion, lower edge
+     - 0.235
+     - gate ends clear of the cell edge
+   * - n0 contacts
+     - 0.445
+     - li1 pads li.3 clear of the VSS strap
+   * - n0 mcons
+     - 0.495
+     - met1 pads met1.2 clear of the VSS rail
+   * - low channel
+     - 0.865
+     - li1 between the pads of n0 and n1
+   * - n1 diffusion, lower edge
+     - 1.08
+     - room for the low channel
+   * - n1 contacts
+     - 1.29
+     -
+   * - first pad row (A)
+     - 1.87
+     - licon.14 above n1, on pin row 5 and the nwell edge
+   * - second pad row (B)
+     - 2.21
+     - li.3 above the first pad row, on pin row 6
+   * - p1 diffusion, lower edge
+     - 2.53
+     - licon.9 above the second pad row
+   * - p1 contacts
+     - 2.74
+     -
+   * - upper channel
+     - 3.16
+     - li1 between the pads of p1 and p0
+   * - p0 mcons
+     - 3.585
+     - met1 pads met1.2 clear of the VDD rail
+   * - p0 contacts
+     - 3.635
+     - li1 pads li.3 clear of the VDD strap
+   * - p0 diffusion, upper edge
+     - 3.845
+     - gate ends clear of the cell edge
+
+A small cell can use one p row under a top pad row instead of p1, p0 and the
+second pad row. n0 and the first pad row are kept as above. ``drt__nor2b_1``
+uses this variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 50
+
+   * - feature
+     - y (um)
+     - set by
+   * - p0 contacts
+     - 3.04
+     - under the top pads
+   * - p0 diffusion, upper edge
+     - 3.25
+     - licon.9 below the top pads
+   * - top pad row
+     - 3.57
+     - on pin row 10
+
+Taps
+----
+
+Logic cells contain no taps. VPB and VNB are tied to VDD and VSS only in
+``drt__tap_1``, which is one site wide. Its LEF has only the VDD and VSS pins,
+because its wells are tied inside the cell.
+
+LU.2 and LU.3 allow 15 um from any diffusion to the nearest tap of its well.
+Magic's full rules measure this from the tap contact and allow 14.9 um. The
+rule table keeps one site of margin, so the reach from a diffusion to the tap
+contact of its own row is 14.44 um. No credit is taken for taps in the rows
+above and below.
+
+``tapcell``, probed on this machine with OpenROAD 26Q2, places
+``drt__tap_1`` for a distance D as follows:
+
+* an endcap at both ends of every row,
+* in inner unflipped rows, a tap at D and then every 2D,
+* in inner flipped rows, a tap at 2D and then every 2D,
+* in the bottom and top rows of the core, a tap every D,
+* no tap where it would land on the right endcap.
+
+No two tap centres in a row are then more than 2D apart, so the farthest point
+of a row lies D less half a contact (0.085 um) from a contact. The rule table
+therefore derives D = floor((reach + contact / 2) / site), which is 31 sites
+(14.26 um), and this is the distance given to ``tapcell -distance``.
+
+In ``tests/test_taps.py`` the model of this placement in ``dualrail/taps.py``
+is run over rows of 2 to 400 sites of every kind. The worst distance to a tap
+contact is 14.175 um at 31 sites and 14.635 um at 32 sites, which exceeds the
+reach.
+
+The architecture (section Template) derives D as the reach less the tap's own
+half width. That gives 30 sites, which passes but is not the largest distance
+that does. Its own estimate of about 31 sites and 14.26 um agrees with the
+derivation above.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 40 12
+
+   * - cell
+     - sites
+     - transistors
+     - signal pins
+   * - ``drt__tap_1``
+     - 1
+     - none
+     - none
+   * - ``drt__nor2b_1``
+     - 5
+     - 6
+     - A B Y
+   * - ``drt__c2_1``
+     - 11
+     - 26 (8 branch n-devices, 8 branch p-devices, ``zr1`` to ``zr8`` and the
+       output inverter)
+     - A B Y

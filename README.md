@@ -33,7 +33,7 @@ The library is signed off only when the last line of `signoff run signoff/dualra
 | folder | contents |
 |---|---|
 | layout/ | Magic Tcl scripts: design rules, drawing procedures and one script per cell in layout/cells/ |
-| cells/ | hand-written schematics of the leaf cells (CDL) |
+| cells/ | schematics of the leaf cells (CDL), written apart from the layout |
 | lef/ | committed LEF views of the cells and the site (site.lef) |
 | signoff/ | sign-off configuration, limits and the pending list |
 | dualrail/ | Python package: the project's own checks and measurements, and later the characteriser and view writers |
