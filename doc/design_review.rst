@@ -8,8 +8,8 @@ given.
 
 Findings 1 to 8 are those of the design review of the architecture, which
 describes each in full, and their figures come from that review's probes.
-Findings 9 to 13 came up while the template and the first three cells were
-built. Findings 14 to 16 are the cases of the second review of the plan. They
+Findings 9 to 13 and 17 came up while the template and the first three
+cells were built. Findings 14 to 16 are the cases of the second review of the plan. They
 came from reading the plan, and nothing was simulated for them.
 
 .. list-table::
@@ -126,7 +126,7 @@ came from reading the plan, and nothing was simulated for them.
      - The slice's area row (``dualrail:spec:area_slice``).
    * - 13
      - In the netlist that ``signoff extract`` writes for ``drt__c2_1``, A
-       carries 1.99 fF of wiring capacitance and B 2.23 fF, because B's line
+       carries 1.97 fF of wiring capacitance and B 2.21 fF, because B's line
        is longer and runs beside the Y connection. ``input_cap_c2`` allows
        1 %.
      - medium
@@ -164,3 +164,19 @@ came from reading the plan, and nothing was simulated for them.
      - ``balance_array4`` must require the exchanges that the tree has, slice
        0 with 1, 2 with 3, and the pair (0, 1) with the pair (2, 3).
      - The macro, not built yet (``brief:case:array4_exchanges``).
+   * - 17
+     - The first layout of ``drt__c2_1`` ran a met1 riser through both pad
+       rows at every slot (eight mid-node links, ``n`` and Y). In a probe,
+       OpenROAD 26Q2 placed four ``drt__c2_1`` and four ``drt__nor2b_1`` in
+       rows of ``unit12t`` and stopped pin access with DRT-0073 (no access
+       point) on A and B of every ``drt__c2_1``, in both orientations, with
+       signal layers met1 to met4 and li1 to met4 alike.
+     - high
+     - Each of A and B keeps one pin-grid point (x = 1.61 and 3.45 um) with
+       met1 clear for the technology LEF's M1M2_PR via and a short stub; the
+       risers beside them step aside between the low and the upper channel,
+       and Y's riser is wide enough for a via anywhere along it. The same
+       probe then found an access point for every pin and finished detailed
+       routing with no violation.
+     - The OpenROAD probe of this work, and the routed check later
+       (``dualrail:routed``).

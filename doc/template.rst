@@ -27,7 +27,11 @@ site centre.
 
 Signal pins are on li1, on the grid x = 0.23 + 0.46 i, y = 0.17 + 0.34 j.
 Every pin must cover at least two grid points, and ``drt::pin`` refuses a pin
-that does not.
+that does not. A router reaches an li1 pin through an mcon and must leave it on
+met1, so every pin also keeps at least one of its grid points with met1 clear
+for the technology LEF's M1M2_PR via (0.32 um square in either orientation) and
+a short stub, or else carries met1 of its own. In ``drt__c2_1`` the met1 risers
+beside those points step aside between the two li1 channels.
 
 Every cell has the following supply and body ports.
 

@@ -113,8 +113,9 @@ proc drt::pin {name x0 y0 x1 y1 class} {
     set half [expr {[drt::get li_width] / 2.0}]
     set points 0
     variable width
+    set rows [expr {int(round([drt::get height] / [drt::get track]))}]
     for {set i 0} {[drt::pin_x $i] < $width} {incr i} {
-        for {set j 0} {$j < 12} {incr j} {
+        for {set j 0} {$j < $rows} {incr j} {
             set x [drt::pin_x $i]
             set y [drt::pin_y $j]
             if {$x - $half >= $x0 - 1e-9 && $x + $half <= $x1 + 1e-9
@@ -194,20 +195,36 @@ proc drt::mcon {x y {dir v}} {
     }
 }
 
-# straight wires between centres, li1 or metal1
-proc drt::wire {layer w x0 y0 x1 y1} {
+# straight wires between centres; square ends extend each end by half the width
+proc drt::wire {layer w x0 y0 x1 y1 {square 0}} {
     set h [expr {$w / 2.0}]
+    set e [expr {$square ? $h : 0}]
     if {$x0 == $x1} {
-        drt::rect $layer [expr {$x0 - $h}] $y0 [expr {$x1 + $h}] $y1
+        drt::rect $layer [expr {$x0 - $h}] [expr {min($y0, $y1) - $e}] \
+            [expr {$x0 + $h}] [expr {max($y0, $y1) + $e}]
     } elseif {$y0 == $y1} {
-        drt::rect $layer $x0 [expr {$y0 - $h}] $x1 [expr {$y1 + $h}]
+        drt::rect $layer [expr {min($x0, $x1) - $e}] [expr {$y0 - $h}] \
+            [expr {max($x0, $x1) + $e}] [expr {$y0 + $h}]
     } else {
         error "wire from ($x0, $y0) to ($x1, $y1) is not straight"
     }
 }
 
 proc drt::li {x0 y0 x1 y1} { drt::wire locali [drt::get li_width] $x0 $y0 $x1 $y1 }
-proc drt::m1 {x0 y0 x1 y1} { drt::wire metal1 [expr {[drt::get contact] + 2 * [drt::get m1_encl]}] $x0 $y0 $x1 $y1 }
+proc drt::m1 {x0 y0 x1 y1} { drt::wire metal1 [drt::get m1_width] $x0 $y0 $x1 $y1 1 }
+
+# vertical met1 that steps aside to x2 between ya and yb, to keep a pin's access window clear
+proc drt::riser {x y0 y1 {x2 ""} {ya ""} {yb ""}} {
+    if {$x2 eq ""} {
+        drt::m1 $x $y0 $x $y1
+        return
+    }
+    drt::m1 $x $y0 $x $ya
+    drt::m1 $x $ya $x2 $ya
+    drt::m1 $x2 $ya $x2 $yb
+    drt::m1 $x2 $yb $x $yb
+    drt::m1 $x $yb $x $y1
+}
 
 # li1 from a contact to the rail strap, past the contact by the li.5 enclosure
 proc drt::to_rail {x y rail} {

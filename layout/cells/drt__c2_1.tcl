@@ -42,6 +42,20 @@ set yup [drt::get up_channel]
 set mn0 [drt::get n0_mcon]
 set mp0 [drt::get p0_mcon]
 
+# met1 is kept clear around one pin-grid point of A and of B, so that a router
+# can land a via there and leave it by a short met1 stub; the risers beside
+# them step aside between the low and the upper channel
+set gap [expr {[drt::get m1_space] + [drt::get m1_width] / 2.0}]
+set land [expr {[drt::get land_width] / 2.0}]
+set xa [drt::pin_x 3]
+set xb [drt::pin_x 7]
+set a_right [expr {$xa + $land + $gap}]
+set b_left [expr {$xb - $land - $gap}]
+set b_right [expr {$xb + $land + $gap}]
+set aside_low [drt::get low_channel]
+set aside_high [expr {[drt::get p1_contact] - [drt::get contact]}]
+set aside_top [drt::get up_channel]
+
 # outer rows: VSS A m1 B n A m2 B VSS A m3 Y n Y m4 B VSS n Y, and the dual
 set all [list $s0 $s1 $s2 $s3 $s4 $s5 $s6 $s7 $s8 $s9]
 drt::segment n $bn0 $w $yn0 $all
@@ -87,7 +101,7 @@ foreach x [list $s0 $s4 $s8] { drt::li $x $yp1 $x $yup }
 foreach x [list $s2 $s6] { drt::li $x $yp0 $x $yup }
 drt::mcon $s6 $mn0 h
 drt::mcon $s6 $mp0 h
-drt::m1 $s6 $mn0 $s6 $mp0
+drt::riser $s6 $mn0 $mp0 $b_left $aside_low $aside_top
 drt::li $c9 $yb $c9 $yp1
 drt::rect locali [expr {$s8 - $half}] [expr {$yp1 - $pad}] [expr {$c9 + $half}] [expr {$yp1 + $pad}]
 
@@ -95,8 +109,11 @@ drt::rect locali [expr {$s8 - $half}] [expr {$yp1 - $pad}] [expr {$c9 + $half}] 
 foreach x [list $s1 $s3 $s5 $s7] {
     drt::mcon $x $mn0 h
     drt::mcon $x $yp1
-    drt::m1 $x $mn0 $x $yp1
 }
+drt::riser $s1 $mn0 $yp1
+drt::riser $s3 $mn0 $yp1 $a_right $aside_low $aside_high
+drt::riser $s5 $mn0 $yp1
+drt::riser $s7 $mn0 $yp1 $b_right $aside_low $aside_high
 
 # mid nodes of the pull-up step sideways in the upper channel and drop to n1
 foreach {from to} [list $s1 $s0 $s3 $s2 $s5 $s4 $s7 $s8] {
@@ -107,11 +124,11 @@ foreach {from to} [list $s1 $s0 $s3 $s2 $s5 $s4 $s7 $s8] {
     drt::mcon $to $yn1
 }
 
-# output
+# output, wide enough for a via1 anywhere along it
 drt::mcon $s9 $mn0 h
 drt::mcon $s9 $mp0 h
 drt::mcon $s9 $ya
-drt::m1 $s9 $mn0 $s9 $mp0
+drt::wire metal1 [drt::get land_width] $s9 $mn0 $s9 $mp0
 
 drt::pin A [expr {$c1 - $pad}] [expr {$ya - $half}] [expr {$c5 + $pad}] [expr {$ya + $half}] input
 drt::pin B [expr {$c2 - $pad}] [expr {$yb - $half}] [expr {$c8 + $pad}] [expr {$yb + $half}] input
