@@ -9,7 +9,9 @@ given.
 Findings 1 to 8 are those of the design review of the architecture, which
 describes each in full, and their figures come from that review's probes.
 Findings 9 to 13 and 17 came up while the template and the first three
-cells were built. Findings 14 to 16 are the cases of the second review of the plan. They
+cells were built. Findings 18 to 21 came from a review of the changed template
+by a reviewer who read only the requirements and the plan, with probes in
+OpenROAD 26Q2, Magic and KLayout. Findings 14 to 16 are the cases of the second review of the plan. They
 came from reading the plan, and nothing was simulated for them.
 
 .. list-table::
@@ -180,3 +182,38 @@ came from reading the plan, and nothing was simulated for them.
        routing with no violation.
      - The OpenROAD probe of this work, and the routed check later
        (``dualrail:routed``).
+   * - 18
+     - At about 30 % utilisation, detailed placement left gaps of one to three
+       sites, where the nwells of the neighbours lie 0.08 to 1.00 um apart
+       against 1.27 um (nwell.2a), and wider gaps that split a row's well. Magic's
+       full rules on a routed block of 60 ``drt__nor2b_1`` reported 23
+       nwell.2a, 2 nwell.1, 20 nwell.4 and 70 LU.3 errors.
+     - high
+     - Every empty site of a block is filled with ``drt__fill_1``
+       (``filler_placement`` in the block flow). In the probe, a one-site
+       filler with rails, nwell and implant bands removed every error.
+     - ``drt__fill_1`` and the routed block, not built yet
+       (``brief:cell:drt__fill_1``, ``dualrail:routed``).
+   * - 19
+     - A router's via1 on ``drt__nor2b_1``'s B pin at (1.61, 3.57) lay 0.125
+       um from the VDD met1 stub at x = 1.895 um in the first layout (met1.2).
+       TritonRoute reported no violation, and Magic and KLayout did.
+     - medium
+     - Met1 stubs are drawn at the least width, so the stub now starts at
+       x = 1.94 um, 0.17 um from the via's met1. Pin landings are sized for
+       the M1M2_PR via (finding 17).
+     - The routed check, once the block exists (``dualrail:routed``).
+   * - 20
+     - ``sky130_fd_sc_hd__inv_1`` abutted against the edge of our rows fails
+       nwell.2a, diff/tap.9 and nwell.4, because our nwell and implants reach
+       0.19 um past the outline and the row pitches differ.
+     - medium
+     - The hard macro's outline or halo must cover the overhang and nwell.2a
+       on every side, at least 1.65 um (four kit sites across).
+     - The block of release 3, not built yet (``brief:cell:drt__nand_array4``).
+   * - 21
+     - ``drt__nor2b_1``'s A pin has one grid point with a clear landing
+       (x = 0.69 um); the other lies under the Y riser.
+     - low
+     - None. One landing per pin passed the OpenROAD probe.
+     - The routed check later (``dualrail:routed``).

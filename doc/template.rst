@@ -223,12 +223,22 @@ therefore derives D = floor((reach + contact / 2) / site), which is 31 sites
 In ``tests/test_taps.py`` the model of this placement in ``dualrail/taps.py``
 is run over rows of 2 to 400 sites of every kind. The worst distance to a tap
 contact is 14.175 um at 31 sites and 14.635 um at 32 sites, which exceeds the
-reach.
+reach with its margin. Without the margin, 32 sites would still pass: a probe
+with Magic's full rules passed a row whose taps lay 64 sites apart and failed
+LU.2 and LU.3 at 66.
 
 The architecture (section Template) derives D as the reach less the tap's own
 half width. That gives 30 sites, which passes but is not the largest distance
 that does. Its own estimate of about 31 sites and 14.26 um agrees with the
 derivation above.
+
+The derivation holds only for a row whose nwell is continuous. A gap of one to
+three empty sites leaves the nwells of its neighbours closer than nwell.2a
+allows, and a wider gap splits the row's well, so that the piece without a tap
+fails nwell.4 and LU.3. A placed block must therefore fill every empty site
+with ``drt__fill_1``, which is not built yet. In a probe with a macro cutting
+the rows, the rows directly above and below the macro got a tap every D, which
+is denser than the model and does not weaken the result.
 
 Cells
 -----

@@ -111,6 +111,7 @@ drt::rule nwell_ndiff  0.34  "diff/tap.9"
 # latch-up
 drt::rule lu_limit     15.0  "LU.2 and LU.3, diffusion to the nearest tap of its well"
 drt::rule lu_magic     14.9  "what Magic's full rules allow, measured from the tap contact"
+drt::rule lu_margin    0.46  "one site kept in hand below Magic's reach"
 drt::rule tap_sites    1     "width of drt__tap_1"
 
 proc drt::check_width {w} {
@@ -126,7 +127,7 @@ proc drt::check_width {w} {
 
 # largest distance from a diffusion to the tap contact of its own row
 proc drt::tap_reach {} {
-    expr {[drt::get lu_magic] - [drt::get site]}
+    expr {[drt::get lu_magic] - [drt::get lu_margin]}
 }
 
 # distance for tapcell -distance, in whole sites: tapcell leaves at most 2D
