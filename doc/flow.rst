@@ -16,7 +16,7 @@ build, pytest and the sign-off. It prints the wall time of each stage as a line
 Run times
 ---------
 
-The times below come from two runs of commit 0191ad2 on a clean clone, on
+The times below come from two runs of commit 32cdca4 on a clean clone, on
 2026-12-19, on this machine (8 cores). The first is the CI run
 (``CI=true bash .ci/run`` with an empty HOME). The second repeated each stage
 pinned to two cores with ``taskset -c 0,1``, as on the two-core machine that
@@ -32,18 +32,18 @@ the CI budget of 60 minutes assumes.
      - command
    * - build
      - 1 s
-     - 1.4 s
+     - 1.8 s
      - ``make -j all`` (three cells)
    * - pytest
-     - 0 s
+     - 1 s
      - 0.8 s
      - ``python -m pytest tests`` (22 tests)
    * - signoff
-     - 10 s
-     - 14 s
+     - 13 s
+     - 15.6 s
      - ``signoff run signoff/dualrail.toml``
 
-The whole CI run took 29 s. The sign-off ran every check; drc (8 s) and
-abutment (8 s) took the longest, and the checks that have nothing built to
-judge yet (logic, liberty, arcs, routed and the specification rows) stand open
-in ``signoff/pending``.
+The whole CI run took 38 s. In the sign-off, abutment (11 s) and drc (9 s) took
+the longest. The checks that have nothing built to judge yet (logic, liberty,
+arcs, routed and the specification rows) stand open in ``signoff/pending``.
+The lock check is not applicable in a clone that has no shared lock beside it.
