@@ -52,9 +52,7 @@ set xb [drt::pin_x 7]
 set a_right [expr {$xa + $land + $gap}]
 set b_left [expr {$xb - $land - $gap}]
 set b_right [expr {$xb + $land + $gap}]
-set aside_low [drt::get low_channel]
-set aside_high [expr {[drt::get p1_contact] - [drt::get contact]}]
-set aside_top [drt::get up_channel]
+set aside_high [expr {$yp1 - [drt::get contact]}]
 
 # outer rows: VSS A m1 B n A m2 B VSS A m3 Y n Y m4 B VSS n Y, and the dual
 set all [list $s0 $s1 $s2 $s3 $s4 $s5 $s6 $s7 $s8 $s9]
@@ -101,7 +99,7 @@ foreach x [list $s0 $s4 $s8] { drt::li $x $yp1 $x $yup }
 foreach x [list $s2 $s6] { drt::li $x $yp0 $x $yup }
 drt::mcon $s6 $mn0 h
 drt::mcon $s6 $mp0 h
-drt::riser $s6 $mn0 $mp0 $b_left $aside_low $aside_top
+drt::riser $s6 $mn0 $mp0 $b_left $ylow $yup
 drt::li $c9 $yb $c9 $yp1
 drt::rect locali [expr {$s8 - $half}] [expr {$yp1 - $pad}] [expr {$c9 + $half}] [expr {$yp1 + $pad}]
 
@@ -111,9 +109,9 @@ foreach x [list $s1 $s3 $s5 $s7] {
     drt::mcon $x $yp1
 }
 drt::riser $s1 $mn0 $yp1
-drt::riser $s3 $mn0 $yp1 $a_right $aside_low $aside_high
+drt::riser $s3 $mn0 $yp1 $a_right $ylow $aside_high
 drt::riser $s5 $mn0 $yp1
-drt::riser $s7 $mn0 $yp1 $b_right $aside_low $aside_high
+drt::riser $s7 $mn0 $yp1 $b_right $ylow $aside_high
 
 # mid nodes of the pull-up step sideways in the upper channel and drop to n1
 foreach {from to} [list $s1 $s0 $s3 $s2 $s5 $s4 $s7 $s8] {
