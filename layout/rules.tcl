@@ -102,8 +102,7 @@ drt::rule m1_encl      0.03  "met1.4"
 drt::rule m1_encl_end  0.06  "met1.5, in one direction"
 drt::rule m1_area      0.083 "met1.6"
 drt::rule mcon_space   0.19  "mcon.2"
-drt::rule land_width   0.32  "met1 of the technology LEF's M1M2_PR via in either orientation, a router's landing on a pin"
-drt::rule land_height  0.32  "the same, in the other direction"
+drt::rule land_width   0.32  "side of a square holding the met1 of the technology LEF's M1M2_PR via in either orientation, a router's landing on a pin"
 drt::rule implant_encl 0.125 "nsd.5a and psd.5a"
 drt::rule nwell_pdiff  0.18  "diff/tap.8"
 drt::rule nwell_ndiff  0.34  "diff/tap.9"
@@ -145,7 +144,7 @@ proc drt::tap_distance {} {
 
 proc drt::required {} {
     foreach name {height site track pin_x0 pin_y0 rail_width strap_width nwell_y nwell_over
-                  gate_length least_width lu_limit lu_magic tap_sites} {
+                  gate_length least_width lu_limit lu_magic lu_margin tap_sites} {
         drt::get $name
     }
     if {abs([drt::get height] - 12 * [drt::get track]) > 1e-9} {

@@ -1,15 +1,11 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from dualrail import rules
 
-TABLE = Path(__file__).resolve().parent.parent / "layout" / "rules.tcl"
-
-
 def copy_table(tmp_path, old, new):
-    text = TABLE.read_text()
+    text = rules.TABLE.read_text()
     assert old in text
     path = tmp_path / "rules.tcl"
     path.write_text(text.replace(old, new, 1))
