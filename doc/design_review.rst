@@ -11,8 +11,12 @@ describes each in full, and their figures come from that review's probes.
 Findings 9 to 13 and 17 came up while the template and the first three
 cells were built. Findings 18 to 21 came from a review of the changed template
 by a reviewer who read only the requirements and the plan, with probes in
-OpenROAD 26Q2, Magic and KLayout. Findings 14 to 16 are the cases of the second review of the plan. They
-came from reading the plan, and nothing was simulated for them.
+OpenROAD 26Q2, Magic and KLayout. Findings 14 to 16 are the cases of the
+second review of the plan. They came from reading the plan, and nothing was
+simulated for them. Findings 22 to 25 are those of the design review's
+section Review of the C2 change, and their figures come from its probes.
+Finding 26 came up while the memoryless and input capacitance benches were
+built.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +34,9 @@ came from reading the plan, and nothing was simulated for them.
      - high
      - One transient through a de Bruijn sequence of cycle kinds, of order 3
        for single cells and order 2 for the slice, CDET2 and the macro.
-     - The memoryless bench, not built yet (``dualrail:spec:memoryless_*``).
+     - ``dualrail/memoryless.py``, with the sequence test in
+       ``tests/test_memoryless.py``. Its time for each cell and corner is in
+       ``doc/flow.rst``.
    * - 2
      - The first draft gave ``tapcell -distance`` a 28.52 um pitch. OpenROAD
        placed the first tap at 28.52 um and the rest every 57.04 um, Magic
@@ -153,10 +159,10 @@ came from reading the plan, and nothing was simulated for them.
        state, so a node left at different voltages and then driven by the next
        edge passes.
      - high
-     - The bench must group samples by protocol state alone, settled NULL
-       included, and take the largest difference within each group.
-     - The memoryless bench, not built yet
-       (``brief:case:memoryless_state_groups``).
+     - Samples are grouped by logical state and age alone, settled NULL
+       included, and the largest difference within any group is the figure.
+     - ``tests/test_memoryless.py``, where a node that differs only in NULL
+       after one kind gives 27.8 % grouped by state and 0 grouped by kind.
    * - 16
      - The completion tree pairs slices 0 and 1 in one CDET2 and slices 2 and
        3 in the other. Exchanging slices 0 and 2 needs a CDET2 that joins
@@ -199,9 +205,10 @@ came from reading the plan, and nothing was simulated for them.
        um from the VDD met1 stub at x = 1.895 um in the first layout (met1.2).
        TritonRoute reported no violation, and Magic and KLayout did.
      - medium
-     - Met1 stubs are drawn at the least width, so the stub now starts at
-       x = 1.94 um, 0.17 um from the via's met1. Pin landings are sized for
-       the M1M2_PR via (finding 17).
+     - Met1 stubs are drawn at the least width. Since finding 26 the VDD
+       stubs step out to the cell sides (x = 0.14 and 2.16 um), 0.32 um from
+       the via's met1. Pin landings are sized for the M1M2_PR via (finding
+       17).
      - The routed check, once the block exists (``dualrail:routed``).
    * - 20
      - ``sky130_fd_sc_hd__inv_1`` abutted against the edge of our rows fails
@@ -213,7 +220,58 @@ came from reading the plan, and nothing was simulated for them.
      - The block of release 3, not built yet (``brief:cell:drt__nand_array4``).
    * - 21
      - ``drt__nor2b_1``'s A pin has one grid point with a clear landing
-       (x = 0.69 um); the other lies under the Y riser.
+       (0.69, 2.21); the other lies under the Y riser.
      - low
      - None. One landing per pin passed the OpenROAD probe.
      - The routed check later (``dualrail:routed``).
+   * - 22
+     - The 26-transistor C2 of the first plan, with four series branches in each
+       network, switched in 271 ps rising and 278 ps falling in a schematic
+       probe at tt (two C2 inputs and 2 fF on Y). Joining the mid nodes of the
+       branches that share a rail-side input gives the paper's symmetrical
+       C-element with 18 transistors, which switched in 191 ps and 218 ps.
+     - medium
+     - C2 is redrawn as the 18-transistor cell, with ``zr1`` to ``zr4`` and
+       the mid nodes ``ma``, ``mb``, ``pa`` and ``pb``.
+     - ``memoryless_c2``, ``contention_c2``, ``input_cap_c2`` and the
+       ``c2_no_zero_removal`` fault on the redrawn cell
+       (``dualrail:spec:memoryless_c2``, ``brief:fault:c2_no_zero_removal``
+       until it is drawn).
+   * - 23
+     - After code 00 with b0 returning first and after code 01 with b1
+       returning first, the slice's ports read the same while C00 holds its
+       output at 1 in one and C01 in the other. Grouped by port levels, a
+       correct stand-in slice differed by 1.8 V and failed.
+     - high
+     - The logical state is the level of every input and of every leaf cell's
+       output.
+     - ``tests/test_memoryless.py``: two C2 sharing an input pass grouped by
+       inputs and outputs (0.0 %) and fail grouped by ports (100 %), and the
+       same netlist with one cell's Z-removal devices deleted fails (59.2 %).
+   * - 24
+     - The macro's memoryless bench at order 2 over the slice's 16 kinds would
+       take about 89 minutes a corner, against 60 minutes for the whole CI.
+     - high
+     - The macro's kinds are only what it adds (which bit arrives last and
+       which returns last), run at order 1.
+     - The macro and its bench times in ``doc/flow.rst``, not built yet
+       (``dualrail:spec:memoryless_array4``).
+   * - 25
+     - In the macro the completion tree shares the slices' supply, and its
+       charge does not depend on the code. With 0.5 fF more on one bit's Y1,
+       a stand-in gave 5.93 % on the slice's own supply and 4.53 % on the
+       macro's, which passes 5 %.
+     - medium
+     - The per-bit spread is (Qmax - Qmin) of the macro's supply over that
+       bit's codes, divided by the slice bench's mean at the same corner.
+     - A charge test with 0.5 fF more on one bit's Y1, with the macro
+       (``brief:case:macro_rail_wires``).
+   * - 26
+     - In ``drt__nor2b_1`` as first drawn, A's pads sat in the first pad row
+       beside the Y line. A coupled 0.106 fF to Y and B 0.054 fF, and Y moves
+       against the rising input, so the input capacitance bench gave A
+       2.5515 fF and B 2.4979 fF, a spread of 2.12 % at tt and 2.16 % at ss.
+     - high
+     - A's pads moved up one track to the second pad row, and both VDD stubs
+       step out to the cell sides, so B no longer runs beside one.
+     - ``input_cap_nor2b``, 0.124 % at tt and 0.129 % at ss.

@@ -172,9 +172,10 @@ of the outer rows keep the poly side clearance from the cell edge.
      - 3.845
      - gate ends clear of the cell edge
 
-A small cell can use one p row under a top pad row instead of p1, p0 and the
-second pad row. n0 and the first pad row are kept as above. ``drt__nor2b_1``
-uses this variant.
+A small cell can use one p row under a top pad row instead of p1 and p0. n0
+and the two pad rows are kept as above. ``drt__nor2b_1`` uses this variant, with
+its A pads in the second pad row, a track further from its Y line than the
+first (design review, finding 26).
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,8 @@ set w 0.42
 set lap [drt::get poly_over]
 set yn [drt::get n0_contact]
 set yp [drt::get p0_low_contact]
-set ymid [drt::get a_pads]
+# A's pads sit a track above the lowest pad row, away from the Y line
+set ymid [drt::get b_pads]
 set ytop [drt::get top_pads]
 set nb [drt::get n0_bottom]
 set pb [expr {[drt::get p0_low_top] - $w}]
@@ -35,9 +36,13 @@ drt::pcon $c4 $ytop v
 
 # supplies
 drt::to_rail $s2 $yn VSS
-foreach x [list $s0 $s4] {
+# vdd stubs step out to the cell sides; one at s4 would run beside the B pin
+# and load B more than A
+set side [expr {[drt::get met1_side] + [drt::get m1_width] / 2.0}]
+foreach {x aside} [list $s0 $side $s4 [expr {$drt::width - $side}]] {
     drt::mcon $x $yp
-    drt::m1 $x $yp $x [drt::get height]
+    drt::m1 $x $yp $aside $yp
+    drt::m1 $aside $yp $aside [drt::get height]
 }
 
 # output: li1 line over n0, met1 up to p0

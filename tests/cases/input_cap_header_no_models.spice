@@ -1,0 +1,3 @@
+* a header without the kit's models
+.temp 25
+.param vdd=1.8
