@@ -15,8 +15,8 @@ OpenROAD 26Q2, Magic and KLayout. Findings 14 to 16 are the cases of the
 second review of the plan. They came from reading the plan, and nothing was
 simulated for them. Findings 22 to 25 are those of the design review's
 section Review of the C2 change, and their figures come from its probes.
-Finding 26 came up while the memoryless and input capacitance benches were
-built.
+Findings 26 and 27 came up while the memoryless and input capacitance benches
+and the 18-transistor C2 were built.
 
 .. list-table::
    :header-rows: 1
@@ -54,11 +54,11 @@ built.
        at 0.68 V after A first and 1.74 V after B first.
      - high
      - One device of the opposite type from each mid node to ``n``, gated by
-       the branch's rail-side input, with the keeper split into two branches.
-       ``drt__c2_1`` is drawn so.
-     - ``memoryless_c2`` on the extracted cell, with the
-       ``c2_no_zero_removal`` fault caught, not built yet
-       (``dualrail:spec:memoryless_c2``, ``brief:fault:c2_no_zero_removal``).
+       the branch's rail-side input. ``drt__c2_1`` is drawn so, with ``zr1``
+       to ``zr4`` (finding 22).
+     - ``memoryless_c2`` on the extracted cell, and the fault
+       ``c2_no_zero_removal``, which ``memoryless_c2`` catches at 62.81 % of
+       VDD at tt and 60.85 % at ss.
    * - 4
      - Loading the combined models took 7.6 to 10.2 s an ngspice process. One
        process for each of 102 tables a corner spent 33 minutes on loading
@@ -81,8 +81,9 @@ built.
      - Every fault remakes its patched views by relative paths, and benches
        read their nodes from the extracted netlist, with inner nets labelled in
        the layout.
-     - The faults check, once ``c2_no_zero_removal`` comes with the memoryless
-       bench (``brief:fault:*``).
+     - The faults check, where ``c2_no_zero_removal`` remakes the cell with
+       ``make build/gds/drt__c2_1.gds`` and is caught by its row. The other
+       two faults come with their parts (``brief:fault:*``).
    * - 7
      - Single-rail, the kit ``nand2_1`` draws 1.9e-20 C in code (0, 0) and
        1.23e-14 C in code (1, 1). Its dB figure was 58.2 dB with 10 ns cycles
@@ -127,21 +128,21 @@ built.
      - The architecture (section Budgets) says the binding slice area of
        120 um2 allows 64 sites. Two rows of 32 sites are 8.16 x 14.72 =
        120.1 um2, and two rows of 31 sites (116.4 um2) are the most. With four
-       ``drt__c2_1`` of 11 sites and one tap in each row, 16 sites remain for
-       ``drt__or3b_1`` and ``drt__or3dummy_1`` together.
+       ``drt__c2_1`` of 9 sites and one tap in each row, 24 sites remain for
+       ``drt__or3b_1`` and ``drt__or3dummy_1`` together (16 with the first
+       C2 of 11 sites).
      - medium
      - None yet.
      - The slice's area row (``dualrail:spec:area_slice``).
    * - 13
-     - In the netlist that ``signoff extract`` writes for ``drt__c2_1``, A
-       carries 1.97 fF of wiring capacitance and B 2.21 fF, because B's line
-       is longer and runs beside the Y connection. ``input_cap_c2`` allows
-       1 %.
+     - In the netlist that ``signoff extract`` writes for the first
+       ``drt__c2_1``, A carried 1.97 fF of wiring capacitance and B 2.21 fF,
+       because B's line was longer and ran beside the Y connection.
+       ``input_cap_c2`` allows 1 %.
      - medium
-     - None yet. The A and B wiring must be matched in the layout once the
-       bench has measured it.
-     - The input capacitance bench, not built yet
-       (``dualrail:spec:input_cap_c2``).
+     - The cell is replaced (finding 22), and the new cell's A and B wiring is
+       matched (finding 27).
+     - ``input_cap_c2``.
    * - 14
      - The slice's ``input_cap`` and ``charge`` rows judge wires only inside
        the slice, and ``balance_array4`` sees devices alone. A macro whose Y1
@@ -187,7 +188,9 @@ built.
        probe then found an access point for every pin and finished detailed
        routing with no violation.
      - The OpenROAD probe of this work, and the routed check later
-       (``dualrail:routed``).
+       (``dualrail:routed``). The 18-transistor cell keeps met1 clear around
+       (1.15, 1.87) and (2.07, 1.87) on A and (2.07, 2.21) on B, which no
+       router has tried yet.
    * - 18
      - At about 30 % utilisation, detailed placement left gaps of one to three
        sites, where the nwells of the neighbours lie 0.08 to 1.00 um apart
@@ -234,9 +237,7 @@ built.
      - C2 is redrawn as the 18-transistor cell, with ``zr1`` to ``zr4`` and
        the mid nodes ``ma``, ``mb``, ``pa`` and ``pb``.
      - ``memoryless_c2``, ``contention_c2``, ``input_cap_c2`` and the
-       ``c2_no_zero_removal`` fault on the redrawn cell
-       (``dualrail:spec:memoryless_c2``, ``brief:fault:c2_no_zero_removal``
-       until it is drawn).
+       ``c2_no_zero_removal`` fault, all passing on the redrawn cell.
    * - 23
      - After code 00 with b0 returning first and after code 01 with b1
        returning first, the slice's ports read the same while C00 holds its
@@ -275,3 +276,16 @@ built.
      - A's pads moved up one track to the second pad row, and both VDD stubs
        step out to the cell sides, so B no longer runs beside one.
      - ``input_cap_nor2b``, 0.124 % at tt and 0.129 % at ss.
+   * - 27
+     - Each network of the 18-transistor C2 has six nodes of odd degree, so it
+       needs three diffusion strips. Arrangements of the template's four rows
+       were searched: none within 8 sites is its own mirror image under the
+       exchange of A and B, because the single n and Y columns would both have
+       to sit at the centre, and the first arrangement tried at 8 sites (A Y
+       B n A B) could not be routed. The cell drawn (n A Y B, then B A on the
+       inner rows) gave a spread of about 3 % with its wires as first routed.
+     - medium
+     - The cell is 9 sites wide. B's pad-row line runs on to the cell edge and
+       down to the first pad row, and is widened towards the p1 pads, until
+       the extracted loads match. Any edit near A or B needs the bench again.
+     - ``input_cap_c2``, 0.063 % at tt and 0.064 % at ss.

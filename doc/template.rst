@@ -30,8 +30,8 @@ Every pin must cover at least two grid points, and ``drt::pin`` refuses a pin
 that does not. A router reaches an li1 pin through an mcon and must leave it on
 met1, so every pin also keeps at least one of its grid points with met1 clear
 for the technology LEF's M1M2_PR via (0.32 um square in either orientation) and
-a short stub, or else carries met1 of its own. In ``drt__c2_1`` the met1 risers
-beside those points step aside between the two li1 channels.
+a short stub, or else carries met1 of its own. In ``drt__c2_1`` met1 is kept
+clear around (1.15, 1.87) and (2.07, 1.87) on A and around (2.07, 2.21) on B.
 
 Every cell has the following supply and body ports.
 
@@ -261,7 +261,44 @@ Cells
      - 6
      - A B Y
    * - ``drt__c2_1``
-     - 11
-     - 26 (8 branch n-devices, 8 branch p-devices, ``zr1`` to ``zr8`` and the
+     - 9
+     - 18 (6 branch n-devices, 6 branch p-devices, ``zr1`` to ``zr4`` and the
        output inverter)
      - A B Y
+
+In ``drt__c2_1`` three gate columns (A, Y and B) cross all four rows. The
+inverter's gate, left of them, crosses only the outer rows, and two short
+columns (B and A), right of a diffusion gap, cross only the inner rows. The rows hold the following strips, the p rows being the dual
+with VDD for VSS and ``pa``, ``pb`` for ``ma``, ``mb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 30
+
+   * - row
+     - left columns
+     - inner columns
+   * - n0
+     - Y n VSS A ma Y n B ma
+     -
+   * - n1
+     - mb A n Y mb B VSS
+     - pb B n A pa (``zr4``, ``zr3``)
+   * - p1
+     - pb A n Y pb B VDD
+     - mb B n A ma (``zr2``, ``zr1``)
+   * - p0
+     - Y n VDD A pa Y n B pa
+     -
+
+Each network has six nodes of odd degree (the supply, Y and the four mid
+nodes), so it needs three diffusion strips, and one row of each type holds two
+strips apart. A drawing that is the mirror image of itself under the exchange
+of A and B would need the single n and Y columns both at the centre, which no
+arrangement within 8 sites allows. A and B are therefore balanced by their
+wiring: A's pad-row line passes the inverter's gate, and B's line runs on to
+the cell edge, down to the first pad row, and is widened towards the p1 pads,
+until the extracted loads match. The inverter's gate is cut between its n and
+p devices, with a contact in each li1 channel, so that it runs beside the A
+column only in the outer rows. The cell is 9 sites wide.
+

@@ -192,6 +192,8 @@ def simulate(header, path, subckt, inputs, outputs, protocol, vdd, folder, name)
     text, count = deck(f"memoryless bench, {subckt.name}, {len(sequence)} cycles", header, path, subckt, inputs,
                        outputs, inner, vdd, schedule.edges, schedule.stop, name)
     folder = Path(folder)
+    for stale in folder.glob(f"{name}_*.txt"):
+        stale.unlink()
     spice.run(text, folder, name)
 
     columns = []

@@ -1,31 +1,19 @@
-drt::begin drt__c2_1 11 {A B Y VDD VSS VPB VNB}
+drt::begin drt__c2_1 9 {A B Y VDD VSS VPB VNB}
 
 set w [drt::get least_width]
 set shut [drt::get closed_gate]
 set open [drt::get open_gate]
 set half [expr {[drt::get contact] / 2.0}]
 set pad [expr {$half + [drt::get li_encl_end]}]
-
-# gates c1..c9 and slots s0..s9; where an inner row stops, its next gate is further away
-set s0 [expr {[drt::get diff_side] + $half + [drt::get diff_encl_end]}]
-set c1 [expr {$s0 + $shut}]
-set s1 [expr {$c1 + $shut}]
-set c2 [expr {$s1 + $open}]
-set s2 [expr {$c2 + $shut}]
-set c3 [expr {$s2 + $open}]
-set s3 [expr {$c3 + $open}]
-set c4 [expr {$s3 + $shut}]
-set s4 [expr {$c4 + $open}]
-set c5 [expr {$s4 + $shut}]
-set s5 [expr {$c5 + $shut}]
-set c6 [expr {$s5 + $open}]
-set s6 [expr {$c6 + $shut}]
-set c7 [expr {$s6 + $shut}]
-set s7 [expr {$c7 + $open}]
-set c8 [expr {$s7 + $shut}]
-set s8 [expr {$c8 + $shut}]
-set c9 [expr {$s8 + $open}]
-set s9 [expr {$c9 + $shut}]
+set pitch [drt::get pad_pitch]
+set lap [drt::get poly_over]
+set liw [drt::get li_width]
+set lis [drt::get li_space]
+set m1w [expr {[drt::get m1_width] / 2.0}]
+set m1s [drt::get m1_space]
+set narrow [expr {$half + [drt::get m1_encl]}]
+set long [expr {$half + [drt::get m1_encl_end]}]
+set height [drt::get height]
 
 set yn0 [drt::get n0_contact]
 set yn1 [drt::get n1_contact]
@@ -42,101 +30,160 @@ set yup [drt::get up_channel]
 set mn0 [drt::get n0_mcon]
 set mp0 [drt::get p0_mcon]
 
-# met1 is kept clear around one pin-grid point of A and of B, so that a router
-# can land a via there and leave it by a short met1 stub; the risers beside
-# them step aside between the low and the upper channel
-set gap [expr {[drt::get m1_space] + [drt::get m1_width] / 2.0}]
-set land [expr {[drt::get land_width] / 2.0}]
-set xa [drt::pin_x 3]
-set xb [drt::pin_x 7]
-set a_right [expr {$xa + $land + $gap}]
-set b_left [expr {$xb - $land - $gap}]
-set b_right [expr {$xb + $land + $gap}]
-set aside_high [expr {$yp1 - [drt::get contact]}]
+# gate columns c0..c5 = n A Y B B A, slots s0..s4, first inner slot t1,
+# Z-removal slots z0..z2
+set s0 [expr {[drt::get diff_side] + $half + [drt::get diff_encl_end]}]
+set c0 [expr {$s0 + $shut}]
+set s1 [expr {$c0 + $shut}]
+set t1 [expr {$c0 + $open}]
+set c1 [expr {$t1 + $shut}]
+set c2 [expr {$c1 + $pitch}]
+set s2 [expr {($c1 + $c2) / 2.0}]
+set c3 [expr {$c2 + 2 * $pad + $lis}]
+set s3 [expr {($c2 + $c3) / 2.0}]
+set s4 [expr {$c3 + $shut}]
 
-# outer rows: VSS A m1 B n A m2 B VSS A m3 Y n Y m4 B VSS n Y, and the dual
-set all [list $s0 $s1 $s2 $s3 $s4 $s5 $s6 $s7 $s8 $s9]
-drt::segment n $bn0 $w $yn0 $all
-drt::segment p $bp0 $w $yp0 $all
+# risers right of the inner supply contacts, each clear of the one before
+set step [expr {$half + $lis + $liw / 2.0}]
+set xsupply [expr {$s4 + $step}]
+set xpb $xsupply
+set xmb [expr {$xpb + $m1w + $m1s + $narrow}]
+set gap [expr {2 * ($half + [drt::get diff_encl_end]) + [drt::get diff_space]}]
+set z0 [expr {max($s4 + $gap, $xmb + $step - $shut - $pitch / 2.0)}]
+set c4 [expr {$z0 + $shut}]
+set c5 [expr {$c4 + $pitch}]
+set z1 [expr {($c4 + $c5) / 2.0}]
+set z2 [expr {$c5 + $shut}]
+set xma [expr {$z1 + $step}]
+set xpa [expr {$xma + $narrow + $m1s + $m1w}]
 
-# inner rows: the Z-removal devices
-drt::segment n $bn1 $w $yn1 [list $s0 $s1 $s2]
-drt::segment n $bn1 $w $yn1 [list $s4 $s5]
-drt::segment n $bn1 $w $yn1 [list $s7 $s8]
-drt::segment p $bp1 $w $yp1 [list $s0 $s1]
-drt::segment p $bp1 $w $yp1 [list $s3 $s4 $s5]
-drt::segment p $bp1 $w $yp1 [list $s7 $s8]
+# outer rows: Y n VSS A ma Y n B ma, and the dual
+drt::segment n $bn0 $w $yn0 [list $s0 $s1 $s2 $s3 $s4]
+drt::segment p $bp0 $w $yp0 [list $s0 $s1 $s2 $s3 $s4]
 
-# gates across all four rows
-set lap [drt::get poly_over]
-foreach x [list $c1 $c2 $c3 $c4 $c5 $c6 $c7 $c8 $c9] {
-    drt::gate $x [expr {$bn0 - $lap}] [expr {[drt::get p0_top] + $lap}]
+# inner rows: mb A n Y mb B VSS, then pb B n A pa; and the dual
+drt::segment n $bn1 $w $yn1 [list $t1 $s2 $s3 $s4]
+drt::segment p $bp1 $w $yp1 [list $t1 $s2 $s3 $s4]
+drt::segment n $bn1 $w $yn1 [list $z0 $z1 $z2]
+drt::segment p $bp1 $w $yp1 [list $z0 $z1 $z2]
+
+# gates
+set bottom [expr {$bn0 - $lap}]
+set top [expr {[drt::get p0_top] + $lap}]
+foreach x [list $c1 $c2 $c3] {
+    drt::gate $x $bottom $top
 }
+foreach x [list $c4 $c5] {
+    drt::gate $x [expr {$bn1 - $lap}] [expr {$bp1 + $w + $lap}]
+}
+foreach x [list $c1 $c5] { drt::pcon $x $ya v h }
+foreach x [list $c2 $c3 $c4] { drt::pcon $x $yb v h }
 
-# A in the first pad row, B in the second, Y and n beside them
-foreach x [list $c1 $c3 $c5] { drt::pcon $x $ya v h }
-foreach x [list $c2 $c4 $c8] { drt::pcon $x $yb v h }
-set tall [expr {[drt::get contact] / 2.0 + [drt::get poly_encl_end]}]
-drt::rect poly $c6 [expr {$ya - $tall}] $c7 [expr {$ya + $tall}]
-drt::pcon $s6 $ya v h
-drt::pcon $c9 $yb v h
-drt::li [expr {$c1 - $pad}] $ya [expr {$c5 + $pad}] $ya
-drt::li [expr {$c2 - $pad}] $yb [expr {$c8 + $pad}] $yb
-drt::li [expr {$s6 - $pad}] $ya [expr {$s9 + $half}] $ya
+# the inverter's gate is cut between its two devices, so that it runs beside
+# the A column only in the outer rows; each half has its own contact in a
+# channel, left of the inner rows
+set xgate [expr {[drt::get npc_side] + [drt::get npc_encl] + $half}]
+set ylowgate [expr {$bn0 + $w + [drt::get pcon_ndiff] + $half}]
+set yupgate [expr {$bp0 - [drt::get pcon_pdiff] - $half}]
+drt::gate $c0 $bottom $ylowgate
+drt::gate $c0 $yupgate $top
+drt::pcon $xgate $ylowgate v h
+drt::pcon $xgate $yupgate v h
 
 # supplies
-foreach x [list $s0 $s4 $s8] {
-    drt::to_rail $x $yn0 VSS
-    drt::to_rail $x $yp0 VDD
-}
+drt::to_rail $s1 $yn0 VSS
+drt::to_rail $s1 $yp0 VDD
+drt::li $s4 $yn1 $s4 [expr {$ylow - $half}]
+drt::li [expr {$s4 - $half}] $ylow [expr {$xsupply + $half}] $ylow
+drt::li $xsupply 0 $xsupply $ylow
+drt::li $s4 $yp1 $s4 [expr {$yup + $half}]
+drt::li [expr {$s4 - $half}] $yup [expr {$xsupply + $half}] $yup
+drt::li $xsupply $yup $xsupply $height
 
-# n: li1 in both channels, one met1 riser between them, and the inverter's gate
-drt::li [expr {$s1 - $half}] $ylow [expr {$s7 + $half}] $ylow
-foreach x [list $s2 $s6] { drt::li $x $yn0 $x $ylow }
-foreach x [list $s1 $s5 $s7] { drt::li $x $yn1 $x $ylow }
-drt::li [expr {$s0 - $half}] $yup [expr {$s8 + $half}] $yup
-foreach x [list $s0 $s4 $s8] { drt::li $x $yp1 $x $yup }
-foreach x [list $s2 $s6] { drt::li $x $yp0 $x $yup }
-drt::mcon $s6 $mn0 h
-drt::mcon $s6 $mp0 h
-drt::riser $s6 $mn0 $mp0 $b_left $ylow $yup
-drt::li $c9 $yb $c9 $yp1
-drt::rect locali [expr {$s8 - $half}] [expr {$yp1 - $pad}] [expr {$c9 + $half}] [expr {$yp1 + $pad}]
+# n: li in both channels with the gate contacts, a met1 loop through the
+# Z-removal contacts
+drt::li [expr {$xgate - $half}] $ylow [expr {$s3 + $half}] $ylow
+drt::li [expr {$xgate - $half}] $yup [expr {$s3 + $half}] $yup
+drt::li $s2 $yn1 $s2 $ylow
+drt::li $s3 $yn0 $s3 $ylow
+drt::li $s2 $yp1 $s2 $yup
+drt::li $s3 $yp0 $s3 $yup
+drt::li $z1 $yn1 $z1 [expr {$ylow - $half}]
+drt::li $z1 $yp1 $z1 [expr {$yup + $half}]
+drt::mcon $s2 $ylow h
+drt::mcon $s2 $yup h
+drt::mcon $z1 $ylow v
+drt::mcon $z1 $yup v
+drt::m1 $s2 $ylow $z1 $ylow
+drt::m1 $z1 $ylow $z1 $yup
+drt::m1 $z1 $yup $s2 $yup
 
-# mid nodes of the pull-down rise to their Z-removal devices in p1
-foreach x [list $s1 $s3 $s5 $s7] {
-    drt::mcon $x $mn0 h
-    drt::mcon $x $yp1
-}
-drt::riser $s1 $mn0 $yp1
-drt::riser $s3 $mn0 $yp1 $a_right $ylow $aside_high
-drt::riser $s5 $mn0 $yp1
-drt::riser $s7 $mn0 $yp1 $b_right $ylow $aside_high
+# ma: along the n0 contacts, then up to its Z-removal contact in p1
+drt::mcon $s2 $mn0 h
+drt::mcon $s4 $mn0 h
+drt::m1 $s2 $mn0 $xma $mn0
+drt::m1 $xma $mn0 $xma $yp1
+drt::mcon $xma $yp1 v
+drt::li [expr {$xma - $half}] $yp1 $z2 $yp1
 
-# mid nodes of the pull-up step sideways in the upper channel and drop to n1
-foreach {from to} [list $s1 $s0 $s3 $s2 $s5 $s4 $s7 $s8] {
-    drt::mcon $from $mp0 h
-    drt::m1 $from $mp0 $from $yup
-    drt::m1 $from $yup $to $yup
-    drt::m1 $to $yup $to $yn1
-    drt::mcon $to $yn1
-}
+# pa: the dual, down to n1
+drt::mcon $s2 $mp0 h
+drt::mcon $s4 $mp0 h
+drt::m1 $s2 $mp0 $xpa $mp0
+drt::m1 $xpa $mp0 $xpa $yn1
+drt::mcon $xpa $yn1 v
+drt::li $z2 $yn1 [expr {$xpa + $half}] $yn1
 
-# output, wide enough for a via1 anywhere along it
-drt::mcon $s9 $mn0 h
-drt::mcon $s9 $mp0 h
-drt::mcon $s9 $ya
-drt::wire metal1 [drt::get land_width] $s9 $mn0 $s9 $mp0
+# pb lands on li just under the A pins, and mb passes below that landing
+set ymb [expr {$yn1 - [drt::get li_encl_end]}]
+set ypb [expr {$ya - $liw - $lis}]
+set ylane [expr {$ypb - $long - $m1s - $m1w}]
+
+# mb: along the n1 contacts, then up to p1
+drt::mcon $t1 $ymb h
+drt::mcon $s3 $ymb h
+drt::m1 $t1 $ymb $s3 $ymb
+drt::m1 $s3 $ylane $xmb $ylane
+drt::m1 $xmb $ylane $xmb $yp1
+drt::mcon $xmb $yp1 v
+drt::li $z0 $yp1 [expr {$xmb + $half}] $yp1
+
+# pb: along the p1 contacts, then down to n1
+drt::mcon $t1 $yp1 h
+drt::mcon $s3 $yp1 h
+drt::m1 $t1 $yp1 $xpb $yp1
+drt::m1 $xpb $yp1 $xpb $ypb
+drt::mcon $xpb $ypb v
+drt::li [expr {$xpb - $half}] $ypb [expr {$z0 + $half}] $ypb
+drt::li $z0 $yn1 $z0 $ypb
+
+# output: wide met1 at the left edge, and a lane to the gate contact of Y
+set xy [expr {$c2 + $pad - $half}]
+set ylink [expr {$yp1 - $narrow - $m1s - $m1w}]
+drt::mcon $s0 $mn0 h
+drt::mcon $s0 $mp0 h
+drt::wire metal1 [drt::get land_width] $s0 $mn0 $s0 $mp0
+drt::mcon $xy $yb v
+drt::m1 $xy $yb $xy $ylink
+drt::m1 $xy $ylink $s0 $ylink
+drt::mcon $s0 [expr {($ya + $yb) / 2.0}] v
 
 drt::pin A [expr {$c1 - $pad}] [expr {$ya - $half}] [expr {$c5 + $pad}] [expr {$ya + $half}] input
-drt::pin B [expr {$c2 - $pad}] [expr {$yb - $half}] [expr {$c8 + $pad}] [expr {$yb + $half}] input
-drt::pin Y [expr {$s6 - $pad}] [expr {$ya - $half}] [expr {$s9 + $half}] [expr {$ya + $half}] output
+drt::pin Y [expr {[drt::pin_x 0] - $half}] [expr {$ya - $half}] [expr {$s0 + $pad - $half}] [expr {$yb + $half}] output
 
-# inner nets, read by the benches, on the li1 of their pads clear of any contact
+# B's li is shorter than A's and does not pass the inverter gate, so it runs
+# on to the cell edge, down to the first pad row, and is widened up to the p1
+# pads until the extracted loads of A and B match
+set bend [expr {$drt::width - [drt::get li_side]}]
+drt::pin B [expr {$c3 - $pad}] [expr {$yb - $half}] $bend [expr {$yb + $half}] input
+drt::rect locali [expr {$c3 - $pad}] $yb $bend [expr {$yp1 - $pad - $lis}]
+drt::li [expr {$bend - $half}] [expr {$ya - $half}] [expr {$bend - $half}] $yb
+
+# inner nets, read by the benches
 set below [expr {$yn0 - $pad + 0.02}]
 set above [expr {$yp0 + $pad - 0.02}]
-drt::name n $s3 $ylow
-foreach {net x y} [list m1 $s1 $below m2 $s3 $below m3 $s5 $below m4 $s7 $below \
-                        m5 $s1 $above m6 $s3 $above m7 $s5 $above m8 $s7 $above] {
-    drt::name $net $x $y
-}
+drt::name n [expr {($t1 + $s2) / 2.0}] $ylow
+drt::name ma $s2 $below
+drt::name pa $s2 $above
+drt::name mb $t1 [expr {$yn1 + $pad - 0.02}]
+drt::name pb $t1 [expr {$yp1 - $pad + 0.02}]
