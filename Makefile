@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS = drt__tap_1 drt__c2_1 drt__nor2b_1
