@@ -119,4 +119,5 @@ following cases.
 * The capacitance of NOR2B's A by charge over swing is compared at tt with an
   AC measurement: the imaginary part of the source current at 10 kHz over
   2 pi f, taken at 91 bias points from 0 to VDD and averaged over the swing.
-  The two agree within 0.2 % and the test allows 2 %.
+  On the committed NOR2B (``tests/fixtures/input_cap_drt__nor2b_1.spice``)
+  they gave 2.4877 fF and 2.4926 fF, 0.20 % apart, and the test allows 2 %.

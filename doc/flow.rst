@@ -6,7 +6,9 @@ Flow
 Magic writes the cell's ``.mag``, GDS and LEF into ``build/``. ``make lef``
 copies the built LEFs into ``lef/``, where they are committed, and the rebuilt
 check of the sign-off compares the two. ``make test`` runs pytest and then
-``signoff run signoff/dualrail.toml`` as a whole.
+``signoff run signoff/dualrail.toml`` as a whole. The Makefile exports
+``PDK_ROOT`` (``/opt/pdk`` when unset), because the kit's magicrc reads it from
+the environment.
 
 ``.ci/run`` checks that the tools are present, makes the Python virtual
 environment under ``build/venv``, prints ``signoff/pending`` and then runs the
@@ -16,8 +18,8 @@ build, pytest and the sign-off. It prints the wall time of each stage as a line
 Run times
 ---------
 
-The times below come from two runs of commit 32cdca4 on a clean clone, on
-2026-12-19, on this machine (8 cores). The first is the CI run
+The times below come from two runs of commit c00e0a6 on a clean clone, on
+2026-12-20, on this machine (8 cores). The first is the CI run
 (``CI=true bash .ci/run`` with an empty HOME). The second repeated each stage
 pinned to two cores with ``taskset -c 0,1``, as on the two-core machine that
 the CI budget of 60 minutes assumes.
@@ -32,18 +34,54 @@ the CI budget of 60 minutes assumes.
      - command
    * - build
      - 1 s
-     - 1.8 s
+     - 1.3 s
      - ``make -j all`` (three cells)
    * - pytest
-     - 1 s
-     - 0.8 s
-     - ``python -m pytest tests`` (22 tests)
+     - 38 s
+     - 38.8 s
+     - ``python -m pytest tests`` (119 tests)
    * - signoff
-     - 13 s
-     - 15.6 s
+     - 37 s
+     - 52.7 s
      - ``signoff run signoff/dualrail.toml``
 
-The whole CI run took 38 s. In the sign-off, abutment (11 s) and drc (9 s) took
-the longest. The checks that have nothing built to judge yet (logic, liberty,
-arcs, routed and the specification rows) stand open in ``signoff/pending``.
-The lock check is not applicable in a clone that has no shared lock beside it.
+The whole CI run took 97 s. pytest spends most of its time in the tests that
+run ngspice with the kit's models, each process loading them for about 8 s.
+In the sign-off, spec (18 s), faults (17 s) and abutment (10 s) took the
+longest on 8 cores. The checks that have nothing built to judge yet (logic,
+liberty, arcs, routed and the rows of cells not drawn) stand open in
+``signoff/pending``. The lock check is not applicable in a clone that has no
+shared lock beside it.
+
+Bench times
+-----------
+
+Each own bench was run alone with ``signoff sim signoff/dualrail.toml BENCH
+--corner CORNER`` on the cells of commit 48e77ab, which c00e0a6 leaves
+unchanged, on 2026-12-20 on this machine. The times are wall times of the whole
+command, extraction included, and each bench runs one ngspice process on one
+thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - bench
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - ``memoryless_c2`` (345 cycles)
+     - 20.4 s
+     - 22.1 s
+   * - ``memoryless_nor2b`` (29 cycles)
+     - 3.0 s
+     - 3.3 s
+   * - ``input_cap_c2``
+     - 3.2 s
+     - 3.9 s
+   * - ``input_cap_nor2b``
+     - 2.9 s
+     - 2.9 s
+
+The fault ``c2_no_zero_removal`` remakes ``drt__c2_1`` in a copy and runs
+``memoryless_c2`` at both corners, which took 17 s of the CI run's faults
+check.
