@@ -3,19 +3,16 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
 
+from benches import ROOT, VDD, environment, figures, kit_header, locked_max
 from dualrail import cells, input_cap, netlist, spice
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 NOR2B = ROOT / "tests" / "fixtures" / "input_cap_drt__nor2b_1.spice"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-VDD = 1.8
 
 # second method
 BIASES = 91
@@ -23,31 +20,9 @@ FREQUENCY = 1e4
 AGREEMENT = 0.02
 
 
-def locked_max(name):
-    with open(ROOT / "signoff" / "dualrail.limits.toml", "rb") as file:
-        specs = tomllib.load(file)["spec"]
-    return next(spec["max"] for spec in specs if spec["name"] == name)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            found[name] = float(number)
-    return found
-
-
 def launch(folder, netlist_path, header, cell="drt__nor2b_1"):
-    environment = {
-        **os.environ,
-        "SIGNOFF_HEADER": str(header),
-        "SIGNOFF_NETLIST": str(netlist_path),
-        "SIGNOFF_VDD": str(VDD),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_CORNER": "tt_025C_1v80",
-    }
-    return subprocess.Popen([sys.executable, "-m", "dualrail.input_cap", cell], cwd=ROOT, env=environment,
+    return subprocess.Popen([sys.executable, "-m", "dualrail.input_cap", cell], cwd=ROOT,
+                            env=environment(folder, netlist_path, header),
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
@@ -59,10 +34,7 @@ def bench(folder, netlist_path, header, cell="drt__nor2b_1"):
 
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
-    path = tmp_path_factory.mktemp("header") / "tt.spice"
-    path.write_text(f"* tt_025C_1v80\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                    f".temp 25\n.param vdd={VDD}\n")
-    return path
+    return kit_header(tmp_path_factory.mktemp("header") / "tt.spice")
 
 
 def ac_capacitance(folder, header):
@@ -228,9 +200,9 @@ def test_bench_fails_on_unknown_cell(tmp_path, header):
 
 
 def test_bench_fails_outside_signoff():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    bare = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "dualrail.input_cap", "drt__nor2b_1"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
+                            env=bare, capture_output=True, text=True)
     assert result.returncode == 1
     assert "not run by signoff" in result.stderr
 

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,21 +9,14 @@ from pathlib import Path
 import numpy
 import pytest
 
+from benches import ROOT, VDD, environment, figures, kit_header, locked_max
 from dualrail import memoryless, netlist
 from dualrail.memoryless import IDLE, BenchError, Kind, Protocol, alone, both
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-VDD = 1.8
 
-
-def limit(row):
-    limits = tomllib.loads((ROOT / "signoff" / "dualrail.limits.toml").read_text())
-    return next(spec["max"] for spec in limits["spec"] if spec["name"] == row)
-
-
-DV_LIMIT = limit("memoryless_c2")
-SUPPLY_LIMIT = limit("contention_c2")
+DV_LIMIT = locked_max("memoryless_c2")
+SUPPLY_LIMIT = locked_max("contention_c2")
 
 # two C2 sharing A; after their first return the last two kinds leave the same port levels
 # with different outputs
@@ -201,10 +193,7 @@ def test_digitise_within_tenth_of_a_rail(fraction, level):
 # two C2 sharing an input, simulated with the kit's models
 
 def header(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    path = folder / "header.spice"
-    path.write_text(f"* tt_025C_1v80\n.lib {kit} tt\n.temp 25\n.param vdd={VDD}\n")
-    return path
+    return kit_header(folder / "header.spice")
 
 
 def pair_run(folder, path):
@@ -262,20 +251,8 @@ def bench(folder, text, cell="drt__nor2b_1", models=None):
         path.write_text(text)
     if models is None:
         models = header(folder)
-    environment = {
-        **os.environ,
-        "SIGNOFF_HEADER": str(models),
-        "SIGNOFF_NETLIST": str(path),
-        "SIGNOFF_VDD": str(VDD),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_CORNER": "tt_025C_1v80",
-    }
-    return subprocess.run([sys.executable, "-m", "dualrail.memoryless", cell], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(output):
-    return dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+    return subprocess.run([sys.executable, "-m", "dualrail.memoryless", cell], cwd=ROOT,
+                          env=environment(folder, path, models), capture_output=True, text=True)
 
 
 def test_bench_prints_figures(tmp_path):
@@ -316,8 +293,8 @@ def test_bench_fails_on_ngspice_error(tmp_path):
 
 
 def test_bench_fails_outside_signoff():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    bare = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "dualrail.memoryless", "drt__nor2b_1"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
+                            env=bare, capture_output=True, text=True)
     assert result.returncode != 0
     assert not figures(result.stdout)
