@@ -2,10 +2,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS = drt__tap_1 drt__c2_1 drt__nor2b_1
+CELLS = drt__tap_1 drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
 
-LAYOUT = layout/rules.tcl layout/draw.tcl layout/make.tcl
+LAYOUT = layout/rules.tcl layout/draw.tcl layout/or3.tcl layout/make.tcl
 VIEWS = $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef)
+
+# netlists that the balance bench of drt__or3dummy_1 is compared with
+REFERENCES = build/extracted/drt__or3b_1.spice build/extracted/drt__c2_1.spice
 
 PYTHON = build/venv/bin/python
 SIGNOFF = signoff run signoff/dualrail.toml
@@ -15,7 +18,7 @@ stage = (start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(($$(date +%s
 
 .PHONY: all lef venv test signoff clean
 
-all: $(VIEWS)
+all: $(VIEWS) $(REFERENCES)
 
 # layout
 .SECONDEXPANSION:
@@ -34,6 +37,9 @@ build/mag/%.mag build/gds/%.gds build/lef/%.lef: $$(wildcard layout/cells/$$*.tc
 			rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef; \
 			exit 1; }; \
 	done
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/dualrail.toml
+	signoff extract signoff/dualrail.toml $*
 
 lef: $(CELLS:%=build/lef/%.lef)
 	cp build/lef/drt__*.lef lef/

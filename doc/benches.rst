@@ -1,13 +1,14 @@
 Own benches
 ===========
 
-The benches below judge what ``signoff`` does not: memory in the inner nodes
-and the balance of the input rails. Each is a Python module in ``dualrail/``
-that ``signoff`` runs as a ``[[bench]]`` command, once for each corner, on the
-netlist that ``signoff extract`` writes. A module reads the corner's header and
-netlist from the ``SIGNOFF_*`` environment, writes its decks into
-``SIGNOFF_DIR``, runs one ngspice process on one thread, and prints its figures
-as ``name = number``. It exits with status 1 when the netlist is missing or
+The benches below judge what ``signoff`` does not: memory in the inner nodes,
+the symmetry of the device network and the balance of the input rails. Each is
+a Python module in ``dualrail/`` that ``signoff`` runs as a ``[[bench]]``
+command, once for each corner, on the netlist that ``signoff extract`` writes.
+A module reads the corner's header and netlist from the ``SIGNOFF_*``
+environment, writes its decks into ``SIGNOFF_DIR``, runs one ngspice process on
+one thread, and prints its figures as ``name = number``. The balance bench runs
+no simulation. A module exits with status 1 when the netlist is missing or
 cannot be read, when a port or an expected inner net is missing, when ngspice
 reports an error, or when a measurement cannot be made, so a bench that cannot
 run never prints a figure.
@@ -28,6 +29,10 @@ layout, and a netlist that lacks one is refused.
      - ``dualrail/memoryless.py``
      - ``max_dv_pct``, ``max_supply_ua``
      - ``memoryless_*``, ``contention_*``
+   * - ``balance_CELL``
+     - ``dualrail/balance.py``
+     - ``isomorphic``
+     - ``balance_*``
    * - ``input_cap_CELL``
      - ``dualrail/input_cap.py``
      - ``spread_pct``, ``cap_RAIL_ff``
@@ -55,6 +60,13 @@ cycle of the cell's own protocol.
    * - ``drt__nor2b_1``
      - 3
      - idle, A alone, B alone (A and B are never both 1)
+   * - ``drt__or3b_1``
+     - 4
+     - idle, A alone, B alone, C alone (its inputs come from C-elements, so at
+       most one is 1)
+   * - ``drt__or3dummy_1``
+     - 2
+     - idle, A alone
 
 A cycle has five slots of 2.5 ns (12.5 ns in all). Inputs arrive in slots 0
 and 1 and return in slots 2 and 3, and a lone input rises in slot 0 and falls
@@ -82,6 +94,56 @@ VALID state. Ages are kept apart because a node that one device passes at a
 degraded level settles slowly without any memory (NOR2B's ``pb`` with A = 0
 and B = 1).
 
+Symmetry of the network
+-----------------------
+
+The balance bench reads the extracted netlist into a bipartite graph with
+networkx. Each device is a node labelled with its type, W and L (rounded to
+1 nm), and each net is a node labelled with its port name, or with nothing for
+an inner net. An edge joins a device to a net and holds the terminals by which
+they meet: gate, bulk, and channel for drain and source, which are
+interchangeable. A device whose drain and source share a net has one edge with
+two channel terminals. Parasitic capacitors are left out, and the pieces of a
+net that an RC extraction splits by resistors are joined again. A device with
+a multiplier (``m``, ``nf``) is refused, because it would count once.
+
+A cell passes when the graph is isomorphic (by the VF2 matcher of networkx) to
+itself with the port labels of its balanced rails exchanged, for every exchange
+of the table below. ``isomorphic`` is 1 when every exchange holds and 0 when
+any fails, and a note names each exchange that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60
+
+   * - cell
+     - exchanges
+   * - ``drt__c2_1``, ``drt__nor2b_1``
+     - A with B
+   * - ``drt__or3b_1``
+     - A with B, B with C, and A with C
+   * - ``drt__or3dummy_1``
+     - none; the cell must be isomorphic to a reference, below
+
+The reference of ``drt__or3dummy_1`` is ``drt__or3b_1`` with B and C made inner
+nets, each driven by a copy of the output stage of ``drt__c2_1`` (the devices
+gated by the net that drives Y from the supplies), whose inputs are the net
+``hi`` of OR3DUMMY's own tie pair. The netlists of ``drt__or3b_1`` and
+``drt__c2_1`` are the ones that ``signoff extract`` writes into
+``build/extracted``, which ``make`` builds before the sign-off. Only the tie
+pair is taken from the cell under test, so a dummy input tied by a wire leaves
+the cell two devices short of the reference.
+
+The exchanges are given as mappings of port names, so the macro's set is the
+exchange of slice 0 with slice 1, of slice 2 with slice 3, and of the pair
+(0, 1) with the pair (2, 3), each swapping every port of one group with the
+port in the same place in the other. The exchange of two slices that no
+completion cell pairs is not in the set, because no drawing of the tree can
+hold it.
+
+The bench runs at both corners, as every ``[[bench]]`` does, but prints the
+same at both, since no corner changes the graph.
+
 Input capacitance
 -----------------
 
@@ -94,28 +156,54 @@ process. The current must have died out by the end of the window: what remains,
 taken over the whole window, must stay under 0.2 % of the charge.
 
 ``spread_pct`` is (largest - least) / mean x 100 over the matched rails (A and B
-for ``drt__c2_1`` and ``drt__nor2b_1``).
+for ``drt__c2_1`` and ``drt__nor2b_1``, A, B and C for ``drt__or3b_1``).
 
 Coupling from a rail to a net that moves the other way counts about twice. In
 NOR2B, Y falls as A or B rises, and in C2 the mid node ``ma`` falls as A rises
 alone (``mb`` as B does), while Y, ``n`` and the other mid nodes stay where
 they are.
 
+In OR3B, ``n`` falls whichever input rises, and each input also pulls three
+lattice nodes down towards a degraded low level (``pa``, ``pab`` and ``pca`` for
+A, and their images for B and C). Those nodes settle slowly, so coupling from
+an input to its own three nodes also feeds the current that is left at the end
+of the window. In the drawn cell that current reaches 0.175 % of the charge
+for B and C at ``ss_100C_1v60``, against the 0.2 % that the bench allows.
+
 Tests and second methods
 ------------------------
 
-``tests/test_memoryless.py`` and ``tests/test_input_cap.py`` hold the benches'
-own tests. Besides the limits and the failing inputs, they include the
-following cases.
+``tests/test_memoryless.py``, ``tests/test_balance.py`` and
+``tests/test_input_cap.py`` hold the benches' own tests. Besides the limits and
+the failing inputs, they include the following cases.
 
-* The de Bruijn sequence holds every ordered triple (and pair) of 7 and of 3
-  kinds exactly once.
+* The de Bruijn sequence holds every ordered triple (and pair) of 7, 4, 3
+  and 2 kinds exactly once, and the plans of NOR2B and OR3B never raise two
+  inputs together.
 * A node that differs only between NULL after two different kinds is caught by
   grouping by state, and would pass grouping by kind.
 * Two C2 that share an input (``tests/cases/memoryless_pair.spice``) pass when
   the state includes each cell's output, although their ports read the same
   while their outputs differ. The same netlist with the Z-removal devices of
   one cell deleted fails.
+* Every device gated by A or B deleted from the extracted C2
+  (``tests/fixtures/extracted_drt__c2_1.spice``), and every one gated by A with
+  its gate and drain swapped, is refused. So is a NOR2B with one input
+  device 1 nm wider, 0.03 um longer, of the other type, or with its bulk on a
+  channel net, while 0.4 nm wider is below the resolution and passes.
+* The exchange of A and B in the C2 schematic is written out device by device
+  and checked without networkx. For each refused C2, NOR2B, OR3B and
+  resting-stage case, the Weisfeiler-Lehman hashes of the two graphs differ,
+  which proves them unequal by a second method.
+* The extracted OR3B (``tests/fixtures/extracted_drt__or3b_1.spice``) holds
+  its three transpositions and fails them with one A-gated lattice device moved
+  to B. The extracted OR3DUMMY equals the reference built from the OR3B and C2
+  fixtures, and fails it with either dummy input tied to VSS by a wire, or
+  with a C2 output stage whose p-device is twice as wide.
+* A stand-in macro of four slices and a completion tree of balanced NOR2
+  (written in the test) holds the three exchanges of the tree, refuses the
+  exchange of slices 0 and 2, and refuses the exchange of slices 0 and 1 once
+  one completion cell joins slices 1 and 2.
 * The capacitance of NOR2B's A by charge over swing is compared at tt with an
   AC measurement: the imaginary part of the source current at 10 kHz over
   2 pi f, taken at 91 bias points from 0 to VDD and averaged over the swing.

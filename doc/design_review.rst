@@ -16,7 +16,8 @@ second review of the plan. They came from reading the plan, and nothing was
 simulated for them. Findings 22 to 25 are those of the design review's
 section Review of the C2 change, and their figures come from its probes.
 Findings 26 and 27 came up while the memoryless and input capacitance benches
-and the 18-transistor C2 were built.
+and the 18-transistor C2 were built, and findings 28 to 31 while OR3B, OR3DUMMY
+and the balance bench were built.
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +82,12 @@ and the 18-transistor C2 were built.
      - Every fault remakes its patched views by relative paths, and benches
        read their nodes from the extracted netlist, with inner nets labelled in
        the layout.
-     - The faults check, where ``c2_no_zero_removal`` remakes the cell with
-       ``make build/gds/drt__c2_1.gds`` and is caught by its row. The other
-       two faults come with their parts (``brief:fault:*``).
+     - The faults check. ``c2_no_zero_removal`` remakes the cell with
+       ``make build/gds/drt__c2_1.gds`` and is caught by ``memoryless_c2``.
+       ``or3dummy_wire_tie`` remakes ``drt__or3dummy_1`` with
+       ``make build/gds/drt__or3dummy_1.gds`` and is caught by
+       ``balance_or3dummy`` (``isomorphic`` 0 at both corners). The slice
+       fault comes with the slice (``brief:fault:slice_bypass``).
    * - 7
      - Single-rail, the kit ``nand2_1`` draws 1.9e-20 C in code (0, 0) and
        1.23e-14 C in code (1, 1). Its dB figure was 58.2 dB with 10 ns cycles
@@ -132,7 +136,8 @@ and the 18-transistor C2 were built.
        ``drt__or3b_1`` and ``drt__or3dummy_1`` together (16 with the first
        C2 of 11 sites).
      - medium
-     - None yet.
+     - ``drt__or3b_1`` is 10 sites and ``drt__or3dummy_1`` 14, which fill the
+       24 exactly, so the slice has no site to spare for its own wiring.
      - The slice's area row (``dualrail:spec:area_slice``).
    * - 13
      - In the netlist that ``signoff extract`` writes for the first
@@ -172,7 +177,12 @@ and the 18-transistor C2 were built.
      - medium
      - ``balance_array4`` must require the exchanges that the tree has, slice
        0 with 1, 2 with 3, and the pair (0, 1) with the pair (2, 3).
-     - The macro, not built yet (``brief:case:array4_exchanges``).
+       ``dualrail/balance.py`` takes exchanges as mappings of port names, so
+       one exchange can swap two whole slices or two pairs of slices.
+     - ``tests/test_balance.py``: a stand-in macro of four slices and two
+       completion cells holds the three exchanges, refuses slice 0 with 2, and
+       refuses slice 0 with 1 once a completion cell joins slices 1 and 2. The
+       macro's own row waits for the macro (``brief:case:array4_exchanges``).
    * - 17
      - The first layout of ``drt__c2_1`` ran a met1 riser through both pad
        rows at every slot (eight mid-node links, ``n`` and Y). In a probe,
@@ -289,3 +299,46 @@ and the 18-transistor C2 were built.
        down to the first pad row, and is widened towards the p1 pads, until
        the extracted loads match. Any edit near A or B needs the bench again.
      - ``input_cap_c2``, 0.063 % at tt and 0.064 % at ss.
+   * - 28
+     - The OR3B lattice is the cube graph, VDD and ``n`` at opposite corners
+       and each edge gated by the input of its direction. All eight of its
+       nodes have odd degree, so it needs four diffusion strips, two in each
+       p row. A mirrored order of the gate columns (A B C | C B A) gives the
+       shortest wires but puts A at the cell's outer columns and C at its
+       centre.
+     - medium
+     - Four strips whose gates all run A, B, C, so the columns are
+       A B C | A B C and each input has one column in each half. The input
+       lines lie in three pad rows, with a VSS line under A and a ``pa`` line
+       over C standing in for the neighbours that B has on both sides. The
+       cell is 10 sites wide.
+     - ``input_cap_or3b``, 0.156 % at tt and 0.162 % at ss; ``balance_or3b``.
+   * - 29
+     - The input capacitance bench refuses a measurement when the current left
+       at the end of its 3 ns window, taken over the window, exceeds 0.2 % of
+       the charge. In OR3B each rising input pulls three lattice nodes towards
+       a degraded low level, which settles slowly, and at ``ss_100C_1v60`` the
+       share reaches 0.152 % for A and 0.175 % for B and C.
+     - low
+     - None. The bench's own guard is met with about 12 % in hand, and new
+       wiring beside the input lines or the ``pca``, ``pbc``, ``pb`` and
+       ``pc`` lanes can use it up.
+     - ``input_cap_or3b``, which fails rather than print a figure when the
+       guard is not met.
+   * - 30
+     - OR3B's C pin has one landing with met1 clear for a router's via, at
+       (4.37, 1.87) past the end of the ``pca`` and ``pbc`` lanes. Its other
+       grid points lie 0.115 um under the ``pbc`` lane.
+     - low
+     - None yet. A and B keep five clear landings each.
+     - The routed check (``dualrail:routed``), which no router has run yet.
+   * - 31
+     - The first balance bench keyed each device node by its name. The
+       reference of OR3DUMMY joins devices from three netlists, and the tie
+       device ``X5`` of the drawn OR3DUMMY took the place of OR3B's own
+       ``X5``, so the correct cell was refused.
+     - medium
+     - Device nodes are keyed by their place in the netlist, and the devices
+       copied into a reference get a suffix.
+     - ``tests/test_balance.py``, where a reference whose devices all share
+       one name keeps every node and stays isomorphic.

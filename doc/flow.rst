@@ -5,7 +5,9 @@ Flow
 ``layout/cells`` is run against the rule table and the drawing procedures, and
 Magic writes the cell's ``.mag``, GDS and LEF into ``build/``. ``make lef``
 copies the built LEFs into ``lef/``, where they are committed, and the rebuilt
-check of the sign-off compares the two. ``make test`` runs pytest and then
+check of the sign-off compares the two. ``make`` also runs ``signoff extract`` on
+``drt__or3b_1`` and ``drt__c2_1``, whose netlists in ``build/extracted`` are
+the reference of the balance bench of ``drt__or3dummy_1``. ``make test`` runs pytest and then
 ``signoff run signoff/dualrail.toml`` as a whole. The Makefile exports
 ``PDK_ROOT`` (``/opt/pdk`` when unset), because the kit's magicrc reads it from
 the environment.
@@ -81,6 +83,44 @@ thread.
    * - ``input_cap_nor2b``
      - 2.9 s
      - 2.9 s
+
+The benches of ``drt__or3b_1`` and ``drt__or3dummy_1`` and the balance
+benches were timed the same way on 2026-12-20, on the cells of the commit that
+added them. Other short jobs (pytest, one extraction) ran beside some of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - bench
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - ``memoryless_or3b`` (66 cycles)
+     - 6.2 s
+     - 5.4 s
+   * - ``memoryless_or3dummy`` (10 cycles)
+     - 3.7 s
+     - 4.3 s
+   * - ``input_cap_or3b``
+     - 4.9 s
+     - 4.8 s
+   * - ``balance_c2``
+     - 2.7 s
+     - 2.9 s
+   * - ``balance_nor2b``
+     - 3.0 s
+     - 2.9 s
+   * - ``balance_or3b``
+     - 3.3 s
+     - 2.4 s
+   * - ``balance_or3dummy``
+     - 2.4 s
+     - 2.6 s
+
+The balance bench itself, run as ``python -m dualrail.balance CELL`` on the
+extracted netlist, took 0.4 to 0.6 s for each cell, most of it starting Python
+and importing networkx, so nearly all of its time under ``signoff sim`` is the
+extraction.
 
 The fault ``c2_no_zero_removal`` remakes ``drt__c2_1`` in a copy and runs
 ``memoryless_c2`` at both corners, which took 17 s of the CI run's faults

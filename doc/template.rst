@@ -172,6 +172,11 @@ of the outer rows keep the poly side clearance from the cell edge.
      - 3.845
      - gate ends clear of the cell edge
 
+A cell whose n1 row holds no diffusion can use two more pad rows in its
+place, at y = 1.53 um (pin row 4, li.3 below the first pad row) and y = 1.19 um
+(pin row 3). ``drt__or3b_1`` puts its three input lines there and in the first
+pad row.
+
 A small cell can use one p row under a top pad row instead of p1 and p0. n0
 and the two pad rows are kept as above. ``drt__nor2b_1`` uses this variant, with
 its A pads in the second pad row, a track further from its Y line than the
@@ -265,6 +270,15 @@ Cells
      - 18 (6 branch n-devices, 6 branch p-devices, ``zr1`` to ``zr4`` and the
        output inverter)
      - A B Y
+   * - ``drt__or3b_1``
+     - 10
+     - 17 (3 n-devices, a lattice of 12 p-devices and the output inverter)
+     - A B C Y
+   * - ``drt__or3dummy_1``
+     - 14
+     - 23 (the network of ``drt__or3b_1``, two resting C2 output stages and a
+       tie pair)
+     - A Y
 
 In ``drt__c2_1`` three gate columns (A, Y and B) cross all four rows. The
 inverter's gate, left of them, crosses only the outer rows, and two short
@@ -301,4 +315,48 @@ the cell edge, down to the first pad row, and is widened towards the p1 pads,
 until the extracted loads match. The inverter's gate is cut between its n and
 p devices, with a contact in each li1 channel, so that it runs beside the A
 column only in the outer rows. The cell is 9 sites wide.
+
+``drt__or3b_1`` and ``drt__or3dummy_1`` share one drawing of the OR3B network,
+``layout/or3.tcl``. The 12 p-devices of the lattice form four strips of three,
+two in each p row, under six gate columns A B C | A B C, so that each input has
+one column in each half. The n-devices and the inverter share one strip in n0,
+and n1 holds no diffusion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 30
+
+   * - row
+     - left half
+     - right half
+   * - p0
+     - Y n VDD A pa B pab C n
+     - pab A pb B VDD C pc
+   * - p1
+     - pbc A n B pca C pa
+     - pca A pc B pbc C pb
+   * - n0
+     - Y n VSS A n B VSS C n
+     -
+
+The left columns cross every row, and the right ones reach down from the p
+rows to their contacts. The inputs are li1 lines on pin rows 3, 4 and 5 (A, B,
+C from the bottom), so that the A line crosses the B and C columns of the left
+half, the B line the C column of the left half and the A column of the right
+half, and the C line the A and B columns of the right half. The B line has an
+input line on either side, so the A line has a VSS line below it and the C line
+a ``pa`` line above it, which stays put whenever B or C rises. The C line starts
+over the start of the B line, and this length matches the three loads
+(``input_cap_or3b``). ``pca`` and ``pbc`` cross between the halves on two met1
+lanes under p1, and ``n`` drops to n0 at the left edge, where it crosses no
+input line. Each input pin keeps a landing with met1 clear: A at (1.61, 1.19),
+B at (1.61, 1.53) and C only at (4.37, 1.87), past the end of the lanes.
+
+``drt__or3dummy_1`` is the same drawing with B and C wired as the inner nets
+``db`` and ``dc``, and four more sites on the right. There one full column
+gates the two resting output stages (``db`` in the outer rows, ``dc`` in the
+inner rows), and a cut column gates the tie pair, with ``hi`` on its lower
+piece and ``lo`` on its upper one. The tie pair is cross-coupled: the
+p-device gated by ``lo`` holds ``hi`` at VDD, and the n-device gated by ``hi``
+holds ``lo`` at VSS, so no gate is tied to a rail directly.
 

@@ -20,6 +20,10 @@ CELLS = {
     for cell in (
         Cell("drt__c2_1", ("A", "B"), ("Y",), ("n", "ma", "mb", "pa", "pb"), ("A", "B")),
         Cell("drt__nor2b_1", ("A", "B"), ("Y",), ("pa", "pb"), ("A", "B")),
+        Cell("drt__or3b_1", ("A", "B", "C"), ("Y",), ("n", "pa", "pb", "pc", "pab", "pbc", "pca"),
+             ("A", "B", "C")),
+        Cell("drt__or3dummy_1", ("A",), ("Y",),
+             ("n", "pa", "pb", "pc", "pab", "pbc", "pca", "db", "dc", "hi", "lo"), ()),
     )
 }
 

@@ -58,6 +58,8 @@ PROTOCOLS = {
         both("A", "B", "A"), both("A", "B", "B"), both("B", "A", "A"), both("B", "A", "B"),
     )),
     "drt__nor2b_1": Protocol(3, (IDLE, alone("A"), alone("B"))),
+    "drt__or3b_1": Protocol(3, (IDLE, alone("A"), alone("B"), alone("C"))),
+    "drt__or3dummy_1": Protocol(3, (IDLE, alone("A"))),
 }
 
 

@@ -85,6 +85,9 @@ def device(words, where):
         w, l = value(params["w"]), value(params["l"])
     except (KeyError, ValueError) as error:
         raise NetlistError(f"{where}: device size: {error}") from None
+    for key in ("m", "nf", "mult"):
+        if key in params and params[key] != "1":
+            raise NetlistError(f"{where}: {key}={params[key]} is not read, so the device would count once")
     drain, gate, source, bulk = positional[:4]
     return Device(words[0], FETS[model], drain, gate, source, bulk, w, l)
 

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from benches import ROOT, VDD, environment, figures, kit_header, locked_max
-from dualrail import memoryless, netlist
+from dualrail import cells, memoryless, netlist
 from dualrail.memoryless import IDLE, BenchError, Kind, Protocol, alone, both
 
 CASES = ROOT / "tests" / "cases"
@@ -26,7 +26,7 @@ PAIR_LEAVES = ["c1_Y", "c2_Y"]
 
 # de Bruijn sequences and cycle plans
 
-@pytest.mark.parametrize("symbols", [7, 3])
+@pytest.mark.parametrize("symbols", [7, 4, 3, 2])
 @pytest.mark.parametrize("order", [3, 2])
 def test_de_bruijn_holds_every_word_once(symbols, order):
     sequence = memoryless.de_bruijn(symbols, order)
@@ -42,16 +42,27 @@ def test_de_bruijn_refuses_empty_alphabet_or_order(symbols, order):
         memoryless.de_bruijn(symbols, order)
 
 
-@pytest.mark.parametrize("cell, count", [("drt__c2_1", 7), ("drt__nor2b_1", 3)])
+@pytest.mark.parametrize("cell, count", [("drt__c2_1", 7), ("drt__nor2b_1", 3), ("drt__or3b_1", 4),
+                                         ("drt__or3dummy_1", 2)])
 def test_settled_null_has_one_age_after_every_active_kind(cell, count):
     protocol = memoryless.PROTOCOLS[cell]
     assert len(set(protocol.kinds)) == count
-    schedule = memoryless.plan(protocol.kinds, memoryless.de_bruijn(count, protocol.order), ["A", "B"])
+    schedule = memoryless.plan(protocol.kinds, memoryless.de_bruijn(count, protocol.order), cells.cell(cell).inputs)
     last = schedule.ages[memoryless.SLOTS - 1::memoryless.SLOTS]
     kinds = schedule.cycles[::memoryless.SLOTS]
     active = numpy.array([bool(protocol.kinds[index].edges) for index in kinds])
     assert numpy.ptp(last[active]) < memoryless.AGE_RESOLUTION / 2
     assert numpy.all(last[active] < memoryless.SLOTS * memoryless.SLOT)
+
+
+@pytest.mark.parametrize("cell", ["drt__nor2b_1", "drt__or3b_1"])
+def test_inputs_of_an_or_are_never_high_together(cell):
+    protocol = memoryless.PROTOCOLS[cell]
+    inputs = cells.cell(cell).inputs
+    schedule = memoryless.plan(protocol.kinds, memoryless.de_bruijn(len(protocol.kinds), protocol.order), inputs)
+    high = sum(schedule.levels[net] for net in inputs)
+    assert high.max() == 1
+    assert all(schedule.levels[net].any() for net in inputs)
 
 
 @pytest.mark.parametrize("kind", [

@@ -20,7 +20,7 @@ signoff is installed on the machine and is not part of the repository. The Pytho
 
 ## Use
 
-`make` builds every view of every cell (Magic layout, GDS and LEF) into build/. Cells are built in parallel when make is given -j.
+`make` builds every view of every cell (Magic layout, GDS and LEF) into build/, and the extracted netlists of drt__or3b_1 and drt__c2_1 that the balance bench of drt__or3dummy_1 compares with (`signoff extract`, into build/extracted/). Cells are built in parallel when make is given -j.
 
 `make test` builds what is missing, runs the tests and then the whole sign-off, `signoff run signoff/dualrail.toml`.
 
