@@ -47,7 +47,10 @@ the CI budget of 60 minutes assumes.
      - 52.7 s
      - ``signoff run signoff/dualrail.toml``
 
-The whole CI run took 97 s. pytest spends most of its time in the tests that
+The whole CI run took 97 s. The CI run of commit 9965ab1, with five cells and
+the balance bench, took 136 s on a clean clone with an empty HOME: build 4 s
+(which now includes two extractions), pytest 58 s (168 tests) and signoff 48 s,
+of which spec took 24 s, faults 22 s (both faults) and abutment 19 s. pytest spends most of its time in the tests that
 run ngspice with the kit's models, each process loading them for about 8 s.
 In the sign-off, spec (18 s), faults (17 s) and abutment (10 s) took the
 longest on 8 cores. The checks that have nothing built to judge yet (logic,
@@ -85,8 +88,8 @@ thread.
      - 2.9 s
 
 The benches of ``drt__or3b_1`` and ``drt__or3dummy_1`` and the balance
-benches were timed the same way on 2026-12-20, on the cells of the commit that
-added them. Other short jobs (pytest, one extraction) ran beside some of them.
+benches were timed the same way on 2026-12-20, on the cells of commit 9965ab1.
+Other short jobs (pytest, one extraction) ran beside some of them.
 
 .. list-table::
    :header-rows: 1
