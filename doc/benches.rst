@@ -103,9 +103,9 @@ networkx. Each device is a node labelled with its type, W and L (rounded to
 an inner net. An edge joins a device to a net and holds the terminals by which
 they meet: gate, bulk, and channel for drain and source, which are
 interchangeable. A device whose drain and source share a net has one edge with
-two channel terminals. Parasitic capacitors are left out, and the pieces of a
-net that an RC extraction splits by resistors are joined again. A device with
-a multiplier (``m``, ``nf``) is refused, because it would count once.
+two channel terminals. Parasitic capacitors are left out. A netlist with
+resistors is refused, because an RC extraction splits a net into pieces, and so
+is a device with a multiplier (``m``, ``nf``), because it would count once.
 
 A cell passes when the graph is isomorphic (by the VF2 matcher of networkx) to
 itself with the port labels of its balanced rails exchanged, for every exchange

@@ -31,37 +31,15 @@ def swap(first, second):
     return mapping
 
 
-def merged_nets(subckt):
-    """Net of each name once the resistors of an RC extraction are shorted."""
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    ports = set(subckt.ports)
-    for a, b, _ in subckt.resistors:
-        first, second = root(a), root(b)
-        if first == second:
-            continue
-        if first in ports and second in ports:
-            raise BenchError(f"{subckt.name}: ports {first} and {second} are joined by a resistor")
-        if second in ports:
-            first, second = second, first
-        parent[second] = first
-    return root
-
-
 def graph(subckt):
     """Devices and nets as a bipartite graph; ports carry their names, inner nets none.
 
     An edge holds the terminals by which the device meets the net: gate, bulk,
     and channel for drain and source, which are interchangeable.
     """
-    net = merged_nets(subckt)
+    # the cells are extracted with "c" parasitics; an RC netlist splits nets into pieces
+    if subckt.resistors:
+        raise BenchError(f"{subckt.name}: {len(subckt.resistors)} resistors; the graph needs whole nets")
     result = networkx.Graph()
     for port in subckt.ports:
         result.add_node(("net", port), label=port)
@@ -73,7 +51,7 @@ def graph(subckt):
                                      round(device.l / SIZE_RESOLUTION)))
         for terminal, name in (("channel", device.drain), ("gate", device.gate),
                                ("channel", device.source), ("bulk", device.bulk)):
-            target = ("net", net(name))
+            target = ("net", name)
             if target not in result:
                 label = target[1] if target[1] in subckt.ports else ""
                 result.add_node(target, label=label)

@@ -247,15 +247,8 @@ def test_no_exchange_at_all_fails():
 
 # rc extraction
 
-def test_resistor_pieces_of_one_net_are_merged():
-    text = NOR2B.read_text().replace("X0 VDD B pb", "X0 VDD B__1 pb").replace(
-        ".ends", "R0 B B__1 12.5\n.ends")
-    nor2b = netlist.parse(text, "drt__nor2b_1")
-    assert balance.broken_exchanges(nor2b, balance.EXCHANGES["drt__nor2b_1"]) == []
-
-
-def test_a_resistor_between_two_ports_fails():
-    text = NOR2B.read_text().replace(".ends", "R0 A B 12.5\n.ends")
+def test_a_netlist_with_resistors_fails():
+    text = NOR2B.read_text().replace("X0 VDD B pb", "X0 VDD B__1 pb").replace(".ends", "R0 B B__1 12.5\n.ends")
     with pytest.raises(balance.BenchError):
         balance.graph(netlist.parse(text, "drt__nor2b_1"))
 
