@@ -3,12 +3,16 @@ export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS = drt__tap_1 drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
+LOGIC = drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
+CORNERS = tt_025C_1v80 ss_100C_1v60
 
 LAYOUT = layout/rules.tcl layout/draw.tcl layout/or3.tcl layout/make.tcl
 VIEWS = $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef)
 
-# netlists that the balance bench of drt__or3dummy_1 is compared with
-REFERENCES = build/extracted/drt__or3b_1.spice build/extracted/drt__c2_1.spice
+# netlists of the characteriser, which the balance bench of drt__or3dummy_1 also compares with
+EXTRACTED = $(LOGIC:%=build/extracted/%.spice)
+LIBERTY = $(CORNERS:%=build/lib/drt__%.lib)
+VERILOG = $(CELLS:%=build/verilog/%.v)
 
 PYTHON = build/venv/bin/python
 SIGNOFF = signoff run signoff/dualrail.toml
@@ -16,9 +20,11 @@ SIGNOFF = signoff run signoff/dualrail.toml
 # run $(2) as timed stage $(1)
 stage = (start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(($$(date +%s) - start)) s"; exit $$status)
 
-.PHONY: all lef venv test signoff clean
+RUN ?= characterisation and sign-off run of commit $(shell git rev-parse --short HEAD)
 
-all: $(VIEWS) $(REFERENCES)
+.PHONY: all lef liberty verilog datasheets venv test signoff clean
+
+all: $(VIEWS) $(EXTRACTED) $(LIBERTY) $(VERILOG)
 
 # layout
 .SECONDEXPANSION:
@@ -43,6 +49,31 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/dualrail.toml
 
 lef: $(CELLS:%=build/lef/%.lef)
 	cp build/lef/drt__*.lef lef/
+
+# one pool runs one ngspice process for each cell and corner
+$(LIBERTY) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) dualrail/characterise.py dualrail/cells.py | build/venv/.installed
+	$(PYTHON) -m dualrail.characterise --lef build/lef --work build/characterise --out build/lib
+
+$(VERILOG) &: build/lib/drt__tt_025C_1v80.lib dualrail/verilog.py dualrail/liberty.py | build/venv/.installed
+	$(PYTHON) -m dualrail.verilog $< build/verilog
+
+liberty: $(LIBERTY)
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+
+verilog: $(VERILOG)
+	mkdir -p verilog
+	cp $(VERILOG) verilog/
+
+# after a whole sign-off run, whose figures the pages quote
+datasheets: $(CELLS:%=build/gds/%.gds) | build/venv/.installed
+	@mkdir -p build/doc doc/cells
+	@for cell in $(CELLS); do \
+		klayout -zz -r dualrail/picture.py -rd gds=build/gds/$$cell.gds -rd out=build/doc/$$cell.png || exit 1; \
+	done
+	$(PYTHON) -m dualrail.datasheet --run "$(RUN)" --values build/signoff/dualrail/spec/values.csv --out build/doc
+	cp build/doc/drt__*.rst build/doc/drt__*.png doc/cells/
+	cp build/doc/compare.rst doc/compare.rst
 
 # python
 venv: build/venv/.installed

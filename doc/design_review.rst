@@ -16,8 +16,9 @@ second review of the plan. They came from reading the plan, and nothing was
 simulated for them. Findings 22 to 25 are those of the design review's
 section Review of the C2 change, and their figures come from its probes.
 Findings 26 and 27 came up while the memoryless and input capacitance benches
-and the 18-transistor C2 were built, and findings 28 to 31 while OR3B, OR3DUMMY
-and the balance bench were built.
+and the 18-transistor C2 were built, findings 28 to 31 while OR3B, OR3DUMMY
+and the balance bench were built, and findings 32 and 33 while the cells were
+characterised.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +343,26 @@ and the balance bench were built.
        copied into a reference get a suffix.
      - ``tests/test_balance.py``, where a reference whose devices all share
        one name keeps every node and stays isomorphic.
+   * - 32
+     - The first characteriser took leakage as the mean supply current over
+       5 ns, 20 ns after the last input edge, from VDD alone. An inner node
+       that only devices in subthreshold reach was still settling, and the
+       VPB junctions and the inputs were left out. OR3B with B high gave
+       4.9 nW at tt against 0.106 nW at the operating point, and NOR2B with A
+       high 0.213 nW against 0.050 nW.
+     - medium
+     - Leakage is the power of every source at the operating point, and for
+       C2, which holds its state and drives every inner node, the mean over
+       the last 100 ns of a 1 us hold.
+     - The ``arcs`` check of the sign-off, whose leakage items agree with the
+       Liberty to four digits at the configured gmin.
+   * - 33
+     - ``signoff extract`` writes ``drt__tap_1`` with VPB and VNB in its port
+       list and joined to nothing, although Magic's flat extraction of the
+       same run joins them to VDD and VSS. The tap bench that stands in for
+       the tap's logic reads 1e9 ohm on both.
+     - low
+     - None in the project, because the fault is in the sign-off's
+       extraction. The rows stand open with a reason that starts with 'tool:'.
+     - ``tests/test_tap.py``, which extracts the tap's GDS with Magic, reads
+       0 ohm on both ties and refuses a copy without its n-tap contact.

@@ -6,8 +6,10 @@ Flow
 Magic writes the cell's ``.mag``, GDS and LEF into ``build/``. ``make lef``
 copies the built LEFs into ``lef/``, where they are committed, and the rebuilt
 check of the sign-off compares the two. ``make`` also runs ``signoff extract`` on
-``drt__or3b_1`` and ``drt__c2_1``, whose netlists in ``build/extracted`` are
-the reference of the balance bench of ``drt__or3dummy_1``. ``make test`` runs pytest and then
+the four logic cells, characterises them at both corners from those netlists
+and writes the Liberty and Verilog views (``doc/characterisation.rst``). The
+netlists of ``drt__or3b_1`` and ``drt__c2_1`` are also the reference of the
+balance bench of ``drt__or3dummy_1``. ``make test`` runs pytest and then
 ``signoff run signoff/dualrail.toml`` as a whole. The Makefile exports
 ``PDK_ROOT`` (``/opt/pdk`` when unset), because the kit's magicrc reads it from
 the environment.

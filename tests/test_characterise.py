@@ -1,0 +1,192 @@
+import os
+import re
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from benches import ROOT
+from dualrail import characterise, liberty, netlist
+
+FIXTURES = ROOT / "tests" / "fixtures"
+TT = "tt_025C_1v80"
+NETLISTS = {
+    "drt__c2_1": FIXTURES / "extracted_drt__c2_1.spice",
+    "drt__nor2b_1": FIXTURES / "input_cap_drt__nor2b_1.spice",
+    "drt__or3dummy_1": FIXTURES / "extracted_drt__or3dummy_1.spice",
+}
+
+
+def ramp(start, duration, low, high, stop=1e-9, points=2001):
+    time = numpy.linspace(0, stop, points)
+    return time, numpy.interp(time, [0, start, start + duration, stop], [low, low, high, high])
+
+
+# threshold crossings
+
+def test_rising_crossing_of_a_ramp():
+    time, value = ramp(100e-12, 200e-12, 0, 1.8)
+    assert characterise.crossing(time, value, 0.9, True) == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_falling_crossing_of_a_ramp():
+    time, value = ramp(100e-12, 200e-12, 1.8, 0)
+    assert characterise.crossing(time, value, 0.36, False) == pytest.approx(260e-12, abs=1e-15)
+
+
+def test_crossing_in_the_wrong_sense_fails():
+    time, value = ramp(100e-12, 200e-12, 0, 1.8)
+    with pytest.raises(characterise.CharacteriseError, match="never crosses"):
+        characterise.crossing(time, value, 0.9, False)
+
+
+def test_crossing_after_a_time_takes_the_next_one():
+    time = numpy.linspace(0, 1e-9, 1001)
+    value = numpy.interp(time, [0, 100e-12, 200e-12, 600e-12, 700e-12], [0, 1.8, 0, 0, 1.8])
+    assert characterise.crossing(time, value, 0.9, True) == pytest.approx(50e-12, abs=1e-15)
+    assert characterise.crossing(time, value, 0.9, True, after=300e-12) == pytest.approx(650e-12, abs=1e-15)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.crossing([0, 1e-9], [0, 1, 2], 0.5, True)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.crossing([0, 0, 1e-9], [0, 1, 2], 0.5, True)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.crossing([0, 1e-9], [0, float("nan")], 0.5, True)
+
+
+def test_delay_and_transition_of_built_edges():
+    time = numpy.linspace(0, 2e-9, 4001)
+    source = numpy.interp(time, [0, 100e-12, 300e-12], [0, 0, 1.8])
+    sink = numpy.interp(time, [0, 250e-12, 750e-12], [1.8, 1.8, 0])
+    # the source crosses 0.9 V at 200 ps and the sink at 500 ps; 20 % to 80 % of 500 ps is 300 ps
+    assert characterise.delay(time, source, sink, 1.8, True, False) == pytest.approx(300e-12, abs=1e-15)
+    assert characterise.transition(time, sink, 1.8, False) == pytest.approx(300e-12, abs=1e-15)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.delay(time, source, sink, 1.8, True, True)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.transition(time, sink, 1.8, True)
+
+
+def test_slow_and_fast_edges_are_not_swapped():
+    time = numpy.linspace(0, 2e-9, 4001)
+    fast = numpy.interp(time, [0, 100e-12, 200e-12], [0, 0, 1.8])
+    slow = numpy.interp(time, [0, 100e-12, 1100e-12], [0, 0, 1.8])
+    assert characterise.transition(time, fast, 1.8, True) == pytest.approx(60e-12, abs=1e-15)
+    assert characterise.transition(time, slow, 1.8, True) == pytest.approx(600e-12, abs=1e-15)
+
+
+def test_internal_energy_takes_out_the_load_and_leakage():
+    time = numpy.linspace(0, 1e-9, 1001)
+    # 1 mA out of the source for 100 ps plus 1 uA of leakage throughout
+    supply = -numpy.where((time >= 100e-12) & (time < 200e-12), 1e-3, 0.0) - 1e-6
+    drawn = 1.8 * 1e-3 * 100e-12
+    load = 50e-15
+    rise = characterise.internal_energy(time, supply, 1.8, 0, 1e-9, load, True)
+    fall = characterise.internal_energy(time, supply, 1.8, 0, 1e-9, load, False)
+    assert fall == pytest.approx(drawn, rel=2e-2)
+    assert rise == pytest.approx(drawn - load * 1.8 ** 2, rel=2e-2)
+
+
+# the tables against other simulations
+
+def one_point(tmp_path, cell, slew, load, corner=TT):
+    index = ([slew], [load])
+    return characterise.characterise((cell, corner, NETLISTS[cell], tmp_path / cell, index))
+
+
+def test_delay_matches_a_second_simulation(tmp_path):
+    slew, load = 0.0531329, 0.0091529
+    result = one_point(tmp_path, "drt__or3dummy_1", slew, load)
+    rise = next(points for event, points in result["events"].items() if event.rise)[0][2]
+
+    # ngspice's own measure on a deck of its own, with a ramp from 0 to vdd over slew / 0.6
+    ramp = slew * 1e-9 / 0.6
+    deck = "\n".join([
+        "* second delay simulation",
+        f".lib {characterise.MODELS} tt",
+        ".temp 25",
+        f".include {NETLISTS['drt__or3dummy_1']}",
+        "Xcell A Y VDD VSS VPB VNB drt__or3dummy_1",
+        "Vsupply VDD 0 1.8", "Vground VSS 0 0", "Vnwell VPB 0 1.8", "Vsubstrate VNB 0 0",
+        f"Vinput A 0 pwl(0 0 1n 0 {1e-9 + ramp:.6e} 1.8)",
+        f"Cload Y 0 {load * 1e-12:.6e}",
+        ".control", "set num_threads=1", "tran 1p 5n 0 2p",
+        "meas tran tpd trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1",
+        "meas tran slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1",
+        'echo "tpd = $&tpd"', 'echo "slew = $&slew"', ".endc", ".end", ""])
+    (tmp_path / "second.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"}).stdout
+    found = dict(re.findall(r"^(tpd|slew) = (\S+)$", output, re.MULTILINE))
+    assert set(found) == {"tpd", "slew"}, output[-2000:]
+    assert rise["delay"] == pytest.approx(float(found["tpd"]), rel=0.02)
+    assert rise["transition"] == pytest.approx(float(found["slew"]), rel=0.02)
+
+
+def test_energy_at_a_large_load_is_near_its_c_v_squared(tmp_path):
+    load = 0.167551
+    result = one_point(tmp_path, "drt__or3dummy_1", 0.0531329, load)
+    switched = load * 1e-12 * 1.8 ** 2
+    for event, points in result["events"].items():
+        energy = points[0][2]["energy"]
+        # the supply gives C V^2 and a little more on a rising output, and only the little more on a falling one
+        assert 0 < energy < 0.1 * switched
+        drawn = energy + (switched if event.output else 0)
+        assert drawn == pytest.approx(switched, rel=0.1) if event.output else drawn < 0.1 * switched
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no such netlist"):
+        characterise.characterise(("drt__nor2b_1", TT, tmp_path / "none.spice", tmp_path, ([0.01], [0.0005])))
+
+
+def test_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt drt__nor2b_1 A B Y VDD VSS VPB VNB\nX0 VDD B pb VPB sky130_fd_pr__pfet_01v8 w=0.42\n")
+    with pytest.raises(netlist.NetlistError):
+        characterise.characterise(("drt__nor2b_1", TT, path, tmp_path, ([0.01], [0.0005])))
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    text = NETLISTS["drt__c2_1"].read_text()
+    path = tmp_path / "ports.spice"
+    path.write_text(text.replace(".subckt drt__c2_1 A B Y", ".subckt drt__c2_1 B A Y"))
+    with pytest.raises(characterise.CharacteriseError, match="ports"):
+        characterise.characterise(("drt__c2_1", TT, path, tmp_path, ([0.01], [0.0005])))
+
+
+def test_kit_index_of_an_unknown_corner_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no kit Liberty"):
+        characterise.kit_index("sky130_fd_sc_hd__nor2_1", "nokit_025C_1v80")
+
+
+# processes
+
+def test_one_ngspice_process_for_each_cell_and_corner(tmp_path, monkeypatch):
+    shims = tmp_path / "bin"
+    shims.mkdir()
+    count = tmp_path / "count"
+    real = subprocess.run(["which", "ngspice"], capture_output=True, text=True).stdout.strip()
+    shim = shims / "ngspice"
+    shim.write_text(f'#!/bin/sh\necho "$PWD" >> {count}\nexec {real} "$@"\n')
+    shim.chmod(shim.stat().st_mode | stat.S_IEXEC)
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in ("drt__nor2b_1", "drt__or3dummy_1"):
+        (netlists / f"{cell}.spice").write_text(NETLISTS[cell].read_text())
+    monkeypatch.setenv("PATH", f"{shims}:{os.environ['PATH']}")
+    characterise.main(["--cells", "drt__nor2b_1", "drt__or3dummy_1", "--points", "1", "--netlists", str(netlists),
+                       "--lef", str(ROOT / "lef"), "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib")])
+
+    folders = count.read_text().split()
+    assert len(folders) == 4
+    assert len(set(folders)) == 4
+    for corner in characterise.CORNERS:
+        library = liberty.read(tmp_path / "lib" / f"drt__{corner}.lib")
+        names = {cell.name for cell in library.all("cell")}
+        assert names == {"drt__tap_1", "drt__nor2b_1", "drt__or3dummy_1"}

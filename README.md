@@ -20,9 +20,13 @@ signoff is installed on the machine and is not part of the repository. The Pytho
 
 ## Use
 
-`make` builds every view of every cell (Magic layout, GDS and LEF) into build/, and the extracted netlists of drt__or3b_1 and drt__c2_1 that the balance bench of drt__or3dummy_1 compares with (`signoff extract`, into build/extracted/). Cells are built in parallel when make is given -j.
+`make` builds every view of every cell into build/: the Magic layout, GDS and LEF, the extracted netlists of the logic cells (`signoff extract`, into build/extracted/), the Liberty of each corner (build/lib/, written by `python -m dualrail.characterise`, one ngspice process for each cell and corner) and the Verilog models (build/verilog/). Cells and corners are built in parallel when make is given -j.
+
+`make lef`, `make liberty` and `make verilog` copy the built views into lef/, lib/ and verilog/, where they are committed. The sign-off compares the committed views with the built ones.
 
 `make test` builds what is missing, runs the tests and then the whole sign-off, `signoff run signoff/dualrail.toml`.
+
+`make datasheets`, after a whole sign-off run, writes the cell pages into doc/cells/ and the comparison with sky130_fd_sc_hd into doc/compare.rst.
 
 ## Sign-off
 
@@ -35,10 +39,12 @@ The library is signed off only when the last line of `signoff run signoff/dualra
 | layout/ | Magic Tcl scripts: design rules, drawing procedures and one script per cell in layout/cells/ |
 | cells/ | schematics of the leaf cells (CDL), written apart from the layout |
 | lef/ | committed LEF views of the cells and the site (site.lef) |
+| lib/ | committed Liberty of each corner |
+| verilog/ | committed Verilog models |
 | signoff/ | sign-off configuration, limits and the pending list |
-| dualrail/ | Python package: the project's own checks and measurements, and later the characteriser and view writers |
+| dualrail/ | Python package: the project's own benches, the characteriser and the writers of the Verilog and datasheet views |
 | tests/ | pytest tests, their cases and fixtures, and the faults planted by the sign-off |
-| doc/ | documentation |
+| doc/ | documentation, with one datasheet for each cell in doc/cells/ |
 | flow/ | OpenROAD and KLayout scripts for the placed and routed block |
 | benches/ | ngspice decks of the project's own benches |
 | build/ | everything built, never committed |
