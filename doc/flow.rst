@@ -60,6 +60,50 @@ liberty, arcs, routed and the rows of cells not drawn) stand open in
 ``signoff/pending``. The lock check is not applicable in a clone that has no
 shared lock beside it.
 
+The CI run of commit 6f8f308, which adds the characterisation, took 354 s on a
+clean clone with an empty HOME: build 180 s, pytest 99 s (258 tests) and
+signoff 54 s. Nearly all of the build is the characterisation, whose longest
+process is ``drt__c2_1`` at ``ss_100C_1v60``. In the sign-off, ``arcs`` took
+16 s and ``logic`` 16 s.
+
+Characterisation times
+----------------------
+
+Each cell is characterised at each corner by one ngspice process, and the
+pool ran all eight at once on the 8 cores. The times below are the wall time
+of each process, from the CI run of commit 6f8f308 on 2026-12-20, as
+``build/lib/times.csv`` records them. A transient is one arc at one point of
+the index, or one held state of C2; the leakage of the other cells is taken
+at operating points, which are counted with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20
+
+   * - cell
+     - transients
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - ``drt__c2_1``
+     - 230
+     - 116.0 s
+     - 172.3 s
+   * - ``drt__nor2b_1``
+     - 199
+     - 25.2 s
+     - 34.0 s
+   * - ``drt__or3b_1``
+     - 298
+     - 92.5 s
+     - 141.0 s
+   * - ``drt__or3dummy_1``
+     - 100
+     - 48.1 s
+     - 68.6 s
+
+The eight processes add up to 698 s, so on two cores the characterisation
+would take about six minutes. This estimate was not run.
+
 Bench times
 -----------
 

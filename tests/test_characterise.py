@@ -190,3 +190,42 @@ def test_one_ngspice_process_for_each_cell_and_corner(tmp_path, monkeypatch):
         library = liberty.read(tmp_path / "lib" / f"drt__{corner}.lib")
         names = {cell.name for cell in library.all("cell")}
         assert names == {"drt__tap_1", "drt__nor2b_1", "drt__or3dummy_1"}
+
+
+# settling
+
+def built_run(cell_name, event, final, vdd=1.8):
+    """A run of one rising edge of A at 1 ns, whose output ends at final times vdd."""
+    cell = characterise.cells.cell(cell_name)
+    time = numpy.linspace(0, 4e-9, 4001)
+    source = numpy.interp(time, [0, 1e-9, 1.1e-9], [0, 0, vdd])
+    start = 0.0 if event.output else final * vdd
+    end = final * vdd
+    sink = numpy.interp(time, [0, 1.1e-9, 1.6e-9], [start, start, end])
+    zeros = numpy.zeros_like(time)
+    columns = [time] + [source if pin == "A" else zeros for pin in cell.inputs] + [sink, zeros, zeros]
+    columns += [zeros for _ in cell.inputs]
+    run = characterise.Run("built", {}, 1e-15, 4e-9, event=event, slew=60e-12, edge=1e-9, ramp=100e-12)
+    return cell, run, numpy.column_stack(columns)
+
+
+@pytest.mark.parametrize("final, settled", [(0.985, False), (0.995, True)])
+def test_output_short_of_its_rail_is_refused(final, settled):
+    event = characterise.Event("A", True, True, (), None)
+    cell, run, data = built_run("drt__or3dummy_1", event, final)
+    if settled:
+        assert characterise.measure_event(cell, run, data, 1.8)["delay"] > 0
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="not settled"):
+            characterise.measure_event(cell, run, data, 1.8)
+
+
+@pytest.mark.parametrize("final, held", [(0.015, False), (0.005, True)])
+def test_output_that_moves_where_it_should_hold_is_refused(final, held):
+    event = characterise.Event("A", True, None, (), "!B")
+    cell, run, data = built_run("drt__c2_1", event, final)
+    if held:
+        assert "energy" in characterise.measure_event(cell, run, data, 1.8)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="should hold"):
+            characterise.measure_event(cell, run, data, 1.8)

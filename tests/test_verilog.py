@@ -294,3 +294,20 @@ def test_kit_models_compile(kit_models, tmp_path, flags):
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *flags, "-o", str(tmp_path / "kit.vvp"),
                                *files(kit_models)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
+
+
+@pytest.mark.parametrize("slower_first", [True, False], ids=["slower first", "slower second"])
+def test_the_slowest_of_two_groups_is_taken(tmp_path, slower_first):
+    text = CASE.read_text()
+    cell = text.index('cell ("drt__nor2b_1")')
+    start = text.index("timing () {", cell)
+    end = text.index("timing () {", start + 1)
+    group = text[start:end]
+    slower = group.replace('"0.1335000, 0.1375000, 0.1415000"', '"1.1335000, 1.1375000, 1.1415000"')
+    assert slower != group
+    pair = slower + group if slower_first else group + slower
+    path = tmp_path / CASE.name
+    path.write_text(text[:start] + pair + text[end:])
+    verilog.write(path, tmp_path / "out")
+    found = specify(tmp_path / "out" / "drt__nor2b_1.v")
+    assert found[("drt__nor2b_1", "A", "Y")][1] == pytest.approx(1.1415)
