@@ -460,7 +460,7 @@ def area(lef):
         raise CharacteriseError(f"{lef}: unreadable SIZE") from None
 
 
-def power_pins(vdd):
+def power_pins():
     pins = []
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
         body = [f'pg_type : "{kind}";', f'voltage_name : "{name}";']
@@ -479,7 +479,7 @@ def cell_group(result, size):
     body.append(f"cell_leakage_power : {figure(sum(leakage.values()) / len(leakage) * 1e9)};")
     for when, value in leakage.items():
         body.append(block("leakage_power ()", [f"value : {figure(value * 1e9)};", f'when : "{when}";']))
-    body += power_pins(None)
+    body += power_pins()
     if cell.function is None:
         body.append(STATETABLE)
 
@@ -550,7 +550,7 @@ def cell_group(result, size):
 
 def tap_group(size):
     body = [f"area : {figure(size)};", "cell_leakage_power : 0.0000000000;", "dont_touch : true;",
-            "dont_use : true;"] + power_pins(None)
+            "dont_use : true;"] + power_pins()
     return block(f'cell ("{TAP}")', body)
 
 

@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,8 +16,9 @@ HEADER = CASES / "tap_header.spice"
 GDS = ROOT / "build" / "gds" / "drt__tap_1.gds"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
-# most that a tied port may read
-LIMIT = 100
+# most that a tied port may read, the bound of the tap's own rows
+LIMIT = next(spec["max"] for spec in tomllib.loads((ROOT / "signoff" / "dualrail.toml").read_text())["spec"]
+             if spec["name"] == "tap_vpb")
 
 # ext2spice lvs alone merges each shorted pair of ports into one (tap_merged.spice), so the short
 # is written as a 0 V source instead, which keeps all four ports.
