@@ -148,12 +148,12 @@ extracted netlists through every legal input vector and state, ``liberty``
 reads the files with OpenSTA and Yosys, and ``arcs`` runs ngspice again at
 grid points of each table and compares pin capacitance, energy and three
 leakage states. The tap has no logic, and its ``[[cell]]`` entry names the
-``tap`` bench instead, whose rows bound the resistance from VPB to VDD and
-from VNB to VSS at 100 ohm. The netlist that ``signoff extract`` writes for
-the tap joins VPB and VNB to nothing, although Magic's own extraction of the
-same GDS joins them, so those rows stand open with a reason that starts with
-'tool:', and ``tests/test_tap.py`` extracts the GDS with Magic and checks both
-ties instead.
+bench ``ties_tap`` (``dualrail/ties.py``) instead, whose rows bound the
+resistance from VPB to VDD and from VNB to VSS at 100 ohm. The netlist that
+``signoff extract`` writes for the tap joins VPB and VNB to nothing, although
+Magic's own extraction of the same GDS joins them, so those rows stand open
+with a reason that starts with 'tool:', and ``tests/test_ties.py`` extracts
+the GDS with Magic and checks both ties instead.
 
 Tests
 -----

@@ -359,10 +359,10 @@ characterised.
    * - 33
      - ``signoff extract`` writes ``drt__tap_1`` with VPB and VNB in its port
        list and joined to nothing, although Magic's flat extraction of the
-       same run joins them to VDD and VSS. The tap bench that stands in for
-       the tap's logic reads 1e9 ohm on both.
+       same run joins them to VDD and VSS. The bench ``ties_tap``, which
+       stands in for the tap's logic, reads 1e9 ohm on both.
      - low
      - None in the project, because the fault is in the sign-off's
        extraction. The rows stand open with a reason that starts with 'tool:'.
-     - ``tests/test_tap.py``, which extracts the tap's GDS with Magic, reads
+     - ``tests/test_ties.py``, which extracts the tap's GDS with Magic, reads
        0 ohm on both ties and refuses a copy without its n-tap contact.

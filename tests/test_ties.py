@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from benches import ROOT, environment, figures, kit_header
-from dualrail import tap
+from dualrail import ties
 
 CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -18,7 +18,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 # most that a tied port may read, the bound of the tap's own rows
 LIMIT = next(spec["max"] for spec in tomllib.loads((ROOT / "signoff" / "dualrail.toml").read_text())["spec"]
-             if spec["name"] == "tap_vpb")
+             if spec["name"] == "nwell_tie_tap")
 
 # ext2spice lvs alone merges each shorted pair of ports into one (tap_merged.spice), so the short
 # is written as a 0 V source instead, which keeps all four ports.
@@ -42,7 +42,7 @@ CUT = "box -100um -100um 100um 100um\nerase nsc\n"
 
 
 def bench(folder, netlist_path, header=HEADER, cell="drt__tap_1"):
-    result = subprocess.run([sys.executable, "-m", "dualrail.tap", cell], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "dualrail.ties", cell], cwd=ROOT,
                             env=environment(folder, netlist_path, header), capture_output=True, text=True)
     return result.stdout, result.stderr, result.returncode
 
@@ -77,7 +77,7 @@ def test_limit_edge(tmp_path):
 
 def test_floating_well_reads_open(tmp_path):
     found = ohms(tmp_path, CASES / "tap_vpb_open.spice")
-    assert found["vpb_vdd_ohm"] == pytest.approx(tap.OPEN, rel=1e-4)
+    assert found["vpb_vdd_ohm"] == pytest.approx(ties.OPEN, rel=1e-4)
     assert found["vpb_vdd_ohm"] > LIMIT
     assert found["vnb_vss_ohm"] == 0
 
@@ -85,8 +85,8 @@ def test_floating_well_reads_open(tmp_path):
 # signoff extract writes VPB and VNB into the port list and joins them to nothing
 def test_signoff_netlist_reads_open(tmp_path):
     found = ohms(tmp_path, FIXTURES / "extracted_drt__tap_1.spice")
-    assert found["vpb_vdd_ohm"] == pytest.approx(tap.OPEN, rel=1e-4)
-    assert found["vnb_vss_ohm"] == pytest.approx(tap.OPEN, rel=1e-4)
+    assert found["vpb_vdd_ohm"] == pytest.approx(ties.OPEN, rel=1e-4)
+    assert found["vnb_vss_ohm"] == pytest.approx(ties.OPEN, rel=1e-4)
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -112,7 +112,7 @@ def test_bench_fails_on_unknown_cell(tmp_path):
 
 def test_bench_fails_outside_signoff():
     bare = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "dualrail.tap", "drt__tap_1"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "dualrail.ties", "drt__tap_1"], cwd=ROOT,
                             env=bare, capture_output=True, text=True)
     assert result.returncode == 1
     assert "not run by signoff" in result.stderr
@@ -123,8 +123,8 @@ def test_bench_fails_outside_signoff():
 def test_resistance_takes_out_the_shunt():
     level, across = 1.79, -0.01
     amps = across / 10
-    series = (amps + level / tap.SHUNT) * tap.SERIES
-    assert tap.resistance(level, across, series, "VPB") == pytest.approx(10, rel=1e-12)
+    series = (amps + level / ties.SHUNT) * ties.SERIES
+    assert ties.resistance(level, across, series, "VPB") == pytest.approx(10, rel=1e-12)
 
 
 @pytest.mark.parametrize("level, across, series", [
@@ -133,14 +133,14 @@ def test_resistance_takes_out_the_shunt():
     (0.009, -1.79, 1.79),
 ])
 def test_resistance_refuses(level, across, series):
-    with pytest.raises(tap.MeasurementError):
-        tap.resistance(level, across, series, "VPB")
+    with pytest.raises(ties.MeasurementError):
+        ties.resistance(level, across, series, "VPB")
 
 
 def test_readings_need_every_value():
     log = "vpb_level = 1.79\nvpb_across = -0.01\nvpb_series = -0.00999\nvnb_level = 0.01\nvnb_across = 0.01\n"
-    with pytest.raises(tap.MeasurementError, match="vnb_series"):
-        tap.readings(log)
+    with pytest.raises(ties.MeasurementError, match="vnb_series"):
+        ties.readings(log)
 
 
 # Magic's own extraction of the drawn tap

@@ -125,13 +125,13 @@ def measure(name, header, path, vdd, folder):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python -m dualrail.tap CELL", file=sys.stderr)
+        print("usage: python -m dualrail.ties CELL", file=sys.stderr)
         return 2
     try:
         corner = spice.corner()
         found = measure(argv[1], corner["header"], corner["netlist"], corner["vdd"], corner["folder"])
     except (netlist.NetlistError, spice.SpiceError, MeasurementError) as error:
-        print(f"tap {argv[1]}: {error}", file=sys.stderr)
+        print(f"ties {argv[1]}: {error}", file=sys.stderr)
         return 1
     for port, rail in TIES.items():
         print(f"{port.lower()}_{rail.lower()}_ohm = {found[port]:.6g}")
