@@ -60,18 +60,18 @@ liberty, arcs, routed and the rows of cells not drawn) stand open in
 ``signoff/pending``. The lock check is not applicable in a clone that has no
 shared lock beside it.
 
-The CI run of commit 6f8f308, which adds the characterisation, took 354 s on a
-clean clone with an empty HOME: build 180 s, pytest 99 s (258 tests) and
-signoff 54 s. Nearly all of the build is the characterisation, whose longest
+The CI run of commit a4c2287, which adds the characterisation, took 384 s on a
+clean clone with an empty HOME: build 188 s, pytest 117 s (270 tests) and
+signoff 61 s. Nearly all of the build is the characterisation, whose longest
 process is ``drt__c2_1`` at ``ss_100C_1v60``. In the sign-off, ``arcs`` took
-16 s and ``logic`` 16 s.
+22 s and ``logic`` 17 s.
 
 Characterisation times
 ----------------------
 
 Each cell is characterised at each corner by one ngspice process, and the
 pool ran all eight at once on the 8 cores. The times below are the wall time
-of each process, from the CI run of commit 6f8f308 on 2026-12-20, as
+of each process, from the CI run of commit a4c2287 on 2026-12-20, as
 ``build/lib/times.csv`` records them. A transient is one arc at one point of
 the index, or one held state of C2; the leakage of the other cells is taken
 at operating points, which are counted with them.
@@ -86,23 +86,24 @@ at operating points, which are counted with them.
      - ss_100C_1v60
    * - ``drt__c2_1``
      - 230
-     - 116.0 s
-     - 172.3 s
+     - 127.7 s
+     - 180.7 s
    * - ``drt__nor2b_1``
      - 199
-     - 25.2 s
-     - 34.0 s
+     - 22.4 s
+     - 34.1 s
    * - ``drt__or3b_1``
      - 298
-     - 92.5 s
-     - 141.0 s
+     - 96.2 s
+     - 154.1 s
    * - ``drt__or3dummy_1``
      - 100
-     - 48.1 s
-     - 68.6 s
+     - 48.3 s
+     - 72.9 s
 
-The eight processes add up to 698 s. The same characterisation pinned to two
-cores with ``taskset -c 0,1``, on the clone of that CI run on 2026-12-20, took
+The eight processes add up to 736 s. The same characterisation of commit
+6f8f308, whose characteriser differs from a4c2287's only in an unused
+argument, pinned to two cores with ``taskset -c 0,1`` on 2026-12-20, took
 6 min 36 s, as on the two-core machine that the CI budget of 60 minutes
 assumes.
 

@@ -45,7 +45,9 @@ DESCRIPTIONS = {
     "drt__tap_1": Description(
         "``drt__tap_1`` ties the n-well to VDD and the substrate to VSS. It contains no transistors and has no "
         "signal pins. It is placed at both ends of every row and between them at the distance that the rule "
-        "table derives from the latch-up rules LU.2 and LU.3, because the other cells are tapless.",
+        "table derives from the latch-up rules LU.2 and LU.3, because the other cells are tapless. Its own rows "
+        "read 1e9 ohm on the netlist of signoff extract, which joins VPB and VNB to nothing, while Magic's own "
+        "extraction of the same GDS joins both to their rails (tests/test_ties.py).",
         (("VDD", "power rail, tied to the n-well"),
          ("VSS", "ground rail, tied to the substrate"),
          ("VPB", "n-well, tied to VDD inside the cell"),
