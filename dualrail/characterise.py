@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from dualrail import cells, liberty, netlist, spice
+from dualrail import cells, lef, liberty, netlist, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = KIT / "libs.tech/combined/sky130.lib.spice"
@@ -449,17 +449,6 @@ def line(points, key, scale, slews):
         raise CharacteriseError(f"a {key} table misses a slew of the index") from None
 
 
-def area(lef):
-    words = Path(lef).read_text().split() if Path(lef).is_file() else []
-    if "SIZE" not in words:
-        raise CharacteriseError(f"{lef}: no LEF with a SIZE")
-    at = words.index("SIZE")
-    try:
-        return float(words[at + 1]) * float(words[at + 3])
-    except (ValueError, IndexError):
-        raise CharacteriseError(f"{lef}: unreadable SIZE") from None
-
-
 def power_pins():
     pins = []
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
@@ -554,6 +543,11 @@ def tap_group(size):
     return block(f'cell ("{TAP}")', body)
 
 
+def area(lef_folder, name):
+    _, width, height = lef.size(Path(lef_folder) / f"{name}.lef", name)
+    return width * height
+
+
 def library(corner, results, lef_folder):
     settings = CORNERS[corner]
     vdd = settings["vdd"]
@@ -589,9 +583,9 @@ def library(corner, results, lef_folder):
               [f"process : 1.0000000000;", f"temperature : {figure(settings['temp'])};",
                f"voltage : {figure(vdd)};", 'tree_type : "balanced_tree";']),
     ] + templates
-    groups = [tap_group(area(Path(lef_folder) / f"{TAP}.lef"))]
+    groups = [tap_group(area(lef_folder, TAP))]
     for result in sorted(results, key=lambda result: result["cell"]):
-        groups.append(cell_group(result, area(Path(lef_folder) / f"{result['cell']}.lef")))
+        groups.append(cell_group(result, area(lef_folder, result["cell"])))
     text = block(f'library ("drt__{corner}")', header + groups)
     return f"/* written by dualrail/characterise.py from the netlists of signoff extract */\n{text}\n"
 
@@ -636,6 +630,7 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except (CharacteriseError, spice.SpiceError, netlist.NetlistError, liberty.LibertyError) as error:
+    except (CharacteriseError, spice.SpiceError, netlist.NetlistError, liberty.LibertyError,
+            lef.LefError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,13 +9,13 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from dualrail import liberty
+from dualrail import lef, liberty
+from dualrail.cells import CELLS
 from dualrail.liberty import LibertyError
 
 LIBERTY = ("lib/drt__tt_025C_1v80.lib", "lib/drt__ss_100C_1v60.lib")
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-SITE = 0.46
 WRAP = 79
 
 # Every figure is read at index_1[2] and index_2[2] of the nearest kit cell's delay table at each corner.
@@ -38,7 +38,6 @@ class DatasheetError(Exception):
 class Description:
     text: str
     ports: tuple
-    kit: str = None
 
 
 DESCRIPTIONS = {
@@ -65,8 +64,7 @@ DESCRIPTIONS = {
          ("VDD", "power rail"),
          ("VSS", "ground rail"),
          ("VPB", "body of the p-devices (n-well)"),
-         ("VNB", "body of the n-devices (substrate)")),
-        "sky130_fd_sc_hd__maj3_1"),
+         ("VNB", "body of the n-devices (substrate)"))),
     "drt__nor2b_1": Description(
         "``drt__nor2b_1`` is a NOR2 that is balanced under the exchange of A and B. Its pull-up is two stacks in "
         "parallel, A over B and B over A, and its pull-down is two devices in parallel. The mid nodes of the "
@@ -78,8 +76,7 @@ DESCRIPTIONS = {
          ("VDD", "power rail"),
          ("VSS", "ground rail"),
          ("VPB", "body of the p-devices (n-well)"),
-         ("VNB", "body of the n-devices (substrate)")),
-        "sky130_fd_sc_hd__nor2_1"),
+         ("VNB", "body of the n-devices (substrate)"))),
     "drt__or3b_1": Description(
         "``drt__or3b_1`` is a balanced NOR3 followed by an inverter, drawn as one cell. The pull-up of the NOR3 "
         "is a symmetric lattice of 12 p-devices in which every path from VDD to the inner node n passes a "
@@ -92,8 +89,7 @@ DESCRIPTIONS = {
          ("VDD", "power rail"),
          ("VSS", "ground rail"),
          ("VPB", "body of the p-devices (n-well)"),
-         ("VNB", "body of the n-devices (substrate)")),
-        "sky130_fd_sc_hd__or3_1"),
+         ("VNB", "body of the n-devices (substrate)"))),
     "drt__or3dummy_1": Description(
         "``drt__or3dummy_1`` balances the y0 path of a slice against the y1 path. It contains exactly the network "
         "of ``drt__or3b_1``, but its inputs B and C are not ports. Each is driven by a copy of the C2 output "
@@ -104,8 +100,7 @@ DESCRIPTIONS = {
          ("VDD", "power rail"),
          ("VSS", "ground rail"),
          ("VPB", "body of the p-devices (n-well)"),
-         ("VNB", "body of the n-devices (substrate)")),
-        "sky130_fd_sc_hd__or3_1"),
+         ("VNB", "body of the n-devices (substrate)"))),
 }
 
 
@@ -135,6 +130,11 @@ class Corner:
 
 
 # inputs
+
+def nearest(cell):
+    """The nearest kit cell, none for a cell without logic."""
+    return CELLS[cell].kit if cell in CELLS else None
+
 
 def units(library, path):
     """Refuses a library whose units differ from the kit's, in which every figure below is read."""
@@ -175,24 +175,6 @@ def find_cell(corner, name):
     if len(found) != 1:
         raise DatasheetError(f"{corner.path}: {len(found)} cells named {name}, expected one")
     return found[0]
-
-
-def lef_size(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such LEF file")
-    macro = re.search(r"^\s*MACRO\s+%s\s*$(.*?)^\s*END\s+%s\s*$" % (re.escape(cell), re.escape(cell)),
-                      path.read_text(), re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise DatasheetError(f"{path}: no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
-    if not size:
-        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
-    width, height = float(size.group(1)), float(size.group(2))
-    sites = width / SITE
-    if width <= 0 or height <= 0 or abs(sites - round(sites)) > 1e-6:
-        raise DatasheetError(f"{path}: width {width} um is not a whole number of {SITE} um sites")
-    return round(sites), width, height
 
 
 def transistors(path, cell):
@@ -508,7 +490,7 @@ def ports_section(cell, description, library_cell, path):
 
 
 def size_section(cell, corners, groups, root, run):
-    sites, width, height = lef_size(root / "lef" / f"{cell}.lef", cell)
+    sites, width, height = lef.size(root / "lef" / f"{cell}.lef", cell)
     area = width * height
     for corner in corners:
         listed = float(groups[corner.name].get("area"))
@@ -618,8 +600,8 @@ def page(cell, corners, values, run, root, liberty_paths):
     lines += size_section(cell, corners, groups, Path(root), run)
     if inputs:
         lines += capacitance_section(inputs, corners, groups, run)
-    if description.kit:
-        lines += timing_sections(cell, description.kit, corners, groups, run)
+    if nearest(cell):
+        lines += timing_sections(cell, nearest(cell), corners, groups, run)
     lines += leakage_section(corners, groups, run)
     lines += bench_section(cell, corners, values, run)
     lines += views_section(cell, liberty_paths)
@@ -627,8 +609,8 @@ def page(cell, corners, values, run, root, liberty_paths):
 
 
 def comparison(cells, corners, run, liberty_paths):
-    compared = [cell for cell in cells if DESCRIPTIONS[cell].kit]
-    kits = list(dict.fromkeys(DESCRIPTIONS[cell].kit for cell in compared))
+    compared = [cell for cell in cells if nearest(cell)]
+    kits = list(dict.fromkeys(nearest(cell) for cell in compared))
     references = [kit for kit in REFERENCES if kit not in kits]
     notes = kit_notes([kit_cell(corners[0].kit_path, kit) for kit in kits + references])
 
@@ -647,7 +629,7 @@ def comparison(cells, corners, run, liberty_paths):
 
     rows = []
     for cell in compared:
-        rows += compare_rows(cell, DESCRIPTIONS[cell].kit, corners)
+        rows += compare_rows(cell, nearest(cell), corners)
     for kit in references:
         for corner in corners:
             group = kit_cell(corner.kit_path, kit)
@@ -701,7 +683,7 @@ def main(argv=None):
     try:
         written = write(arguments.run, arguments.values, arguments.out, arguments.liberty, arguments.cells,
                         arguments.root)
-    except (DatasheetError, LibertyError) as error:
+    except (DatasheetError, LibertyError, lef.LefError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches import ROOT
-from dualrail import datasheet
+from dualrail import datasheet, lef
 from dualrail.datasheet import DatasheetError, Point
 from dualrail.liberty import LibertyError
 
@@ -111,9 +111,9 @@ def test_wrong_kit_cell_fails():
 # sizes
 
 def test_width_whole_and_just_past():
-    assert datasheet.lef_size(CASES / "datasheet_width.lef", "drt__whole_1") == (5, 2.3, 4.08)
-    with pytest.raises(DatasheetError, match="whole number"):
-        datasheet.lef_size(CASES / "datasheet_width.lef", "drt__over_1")
+    assert lef.size(CASES / "datasheet_width.lef", "drt__whole_1") == (5, 2.3, 4.08)
+    with pytest.raises(lef.LefError, match="whole number"):
+        lef.size(CASES / "datasheet_width.lef", "drt__over_1")
 
 
 def test_transistors_of_the_schematics():
