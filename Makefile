@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS = drt__tap_1 drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
+CELLS = drt__tap_1 drt__fill_1 drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
 LOGIC = drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
 CORNERS = tt_025C_1v80 ss_100C_1v60
 
@@ -14,7 +14,12 @@ EXTRACTED = $(LOGIC:%=build/extracted/%.spice)
 LIBERTY = $(CORNERS:%=build/lib/drt__%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 
+# routed block of the row cells
+BLOCK = build/block/final.odb build/block/final.def
+
 PYTHON = build/venv/bin/python
+# a python with the klayout module, for flow/stream.py
+PYTHON_EXE ?= /opt/eda/bin/python
 SIGNOFF = signoff run signoff/dualrail.toml
 
 # run $(2) as timed stage $(1)
@@ -22,9 +27,9 @@ stage = (start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(($$(date +%s
 
 RUN ?= characterisation and sign-off run of commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all lef liberty verilog datasheets venv test signoff clean
+.PHONY: all block lef liberty verilog datasheets venv test signoff clean
 
-all: $(VIEWS) $(EXTRACTED) $(LIBERTY) $(VERILOG)
+all: $(VIEWS) $(EXTRACTED) $(LIBERTY) $(VERILOG) build/block/final.gds
 
 # layout
 .SECONDEXPANSION:
@@ -74,6 +79,24 @@ datasheets: $(CELLS:%=build/gds/%.gds) | build/venv/.installed
 	$(PYTHON) -m dualrail.datasheet --run "$(RUN)" --values build/signoff/dualrail/spec/values.csv --out build/doc
 	cp build/doc/drt__*.rst build/doc/drt__*.png doc/cells/
 	cp build/doc/compare.rst doc/compare.rst
+
+# the netlist is checked before OpenROAD runs, and the rows after it
+$(BLOCK) &: flow/block.tcl flow/block.v layout/rules.tcl lef/site.lef signoff/dualrail.toml \
+		$(CELLS:%=build/lef/%.lef) dualrail/block.py dualrail/routed.py | build/venv/.installed
+	@mkdir -p build/block
+	$(PYTHON) -m dualrail.block --netlist flow/block.v --config signoff/dualrail.toml --lef-dir build/lef
+	@rm -f $(BLOCK)
+	@echo "openroad flow/block.tcl"
+	@$(call stage,block,OMP_NUM_THREADS=1 openroad -exit -no_init -threads 1 -log build/block/openroad.log \
+		flow/block.tcl >/dev/null) || { tail -5 build/block/openroad.log >&2; rm -f $(BLOCK); exit 1; }
+	@for view in $(BLOCK); do test -s $$view || { echo "openroad wrote no $$view" >&2; exit 1; }; done
+	$(PYTHON) -m dualrail.routed build/block/final.def --lef-dir build/lef | tee build/block/figures.txt
+
+build/block/final.gds: $(BLOCK) flow/stream.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) flow/stream.py --def build/block/final.def --gds-dir build/gds --lef-dir build/lef \
+		--out $@
+
+block: build/block/final.gds
 
 # python
 venv: build/venv/.installed

@@ -123,8 +123,8 @@ pJ and leakage in nW, with the kit's templates ``del_1_7_7``,
 ``power_outputs_1`` and ``power_inputs_1``. C2 has no function but a
 ``statetable`` whose internal node ``IQ`` drives Y, and each of its arcs has
 only the edge that its condition allows: rise from A when B is high, fall
-from A when B is low. ``drt__tap_1`` is in the Liberty with its area and
-supply pins only.
+from A when B is low. ``drt__tap_1`` and ``drt__fill_1`` are in the Liberty
+with their area and supply pins only, marked ``dont_use``.
 
 The Verilog models are gate-level, with ``USE_POWER_PINS`` around the supply
 ports as in the kit. C2 is a user primitive, ``drt__c2_udp``, that sets,
@@ -153,7 +153,9 @@ resistance from VPB to VDD and from VNB to VSS at 100 ohm. The netlist that
 ``signoff extract`` writes for the tap joins VPB and VNB to nothing, although
 Magic's own extraction of the same GDS joins them, so those rows stand open
 with a reason that starts with 'tool:', and ``tests/test_ties.py`` extracts
-the GDS with Magic and checks both ties instead.
+the GDS with Magic and checks both ties instead. The filler has neither logic
+nor a bench, and its ``[[cell]]`` entry gives that reason, so the sign-off
+notes it as having no output to simulate.
 
 Tests
 -----

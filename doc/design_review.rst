@@ -48,8 +48,9 @@ characterised.
      - D is the largest distance that keeps every diffusion within reach of a
        tap contact in its own row, with ``drt__tap_1`` as endcap and no credit
        for neighbouring rows (the cell template, section Taps).
-     - ``tests/test_taps.py`` now, and the routed check later
-       (``dualrail:routed``).
+     - ``tests/test_taps.py``, and the routed check of the sign-off, whose
+       Magic and KLayout DRC find no violation, LU.2 and LU.3 included, on the
+       block of ``flow/block.tcl`` with taps at the derived distance.
    * - 3
      - A Z-removal path that conducts only where its node would float needs two
        series devices, whose own middle node floats. In state (1, 1, 1) it sat
@@ -112,8 +113,8 @@ characterised.
      - high
      - Every cell's LEF declares SYMMETRY X Y.
      - ``tests/test_taps.py``, whose model leaves flipped rows empty for a
-       master without SYMMETRY X, and the routed check later
-       (``dualrail:routed``).
+       master without SYMMETRY X, and the routed check, whose block has taps
+       and endcaps in every row, flipped or not.
    * - 10
      - The tap distance taken as the reach less half a tap width is 30 sites,
        one short of the largest distance that meets the reach.
@@ -198,10 +199,10 @@ characterised.
        and Y's riser is wide enough for a via anywhere along it. The same
        probe then found an access point for every pin and finished detailed
        routing with no violation.
-     - The OpenROAD probe of this work, and the routed check later
-       (``dualrail:routed``). The 18-transistor cell keeps met1 clear around
-       (1.15, 1.87) and (2.07, 1.87) on A and (2.07, 2.21) on B, which no
-       router has tried yet.
+     - The OpenROAD probe of this work, and the routed check, whose block
+       routes A and B of 16 ``drt__c2_1`` (the 18-transistor cell) with no
+       violation in ``detailed_route``, Magic or KLayout. Only the landings
+       that this one placement used were tried.
    * - 18
      - At about 30 % utilisation, detailed placement left gaps of one to three
        sites, where the nwells of the neighbours lie 0.08 to 1.00 um apart
@@ -212,8 +213,10 @@ characterised.
      - Every empty site of a block is filled with ``drt__fill_1``
        (``filler_placement`` in the block flow). In the probe, a one-site
        filler with rails, nwell and implant bands removed every error.
-     - ``drt__fill_1`` and the routed block, not built yet
-       (``brief:cell:drt__fill_1``, ``dualrail:routed``).
+     - The routed check, whose Magic and KLayout DRC find no violation on the
+       block once ``filler_placement`` has filled it with ``drt__fill_1``, and
+       ``python -m dualrail.routed``, which fails the build when a site of a
+       row is left empty (``tests/test_routed.py``).
    * - 19
      - A router's via1 on ``drt__nor2b_1``'s B pin at (1.61, 3.57) lay 0.125
        um from the VDD met1 stub at x = 1.895 um in the first layout (met1.2).
@@ -223,7 +226,8 @@ characterised.
        stubs step out to the cell sides (x = 0.14 and 2.16 um), 0.32 um from
        the via's met1. Pin landings are sized for the M1M2_PR via (finding
        17).
-     - The routed check, once the block exists (``dualrail:routed``).
+     - The routed check, on the four ``drt__nor2b_1`` of the block. Only the
+       landings that this one placement used were tried.
    * - 20
      - ``sky130_fd_sc_hd__inv_1`` abutted against the edge of our rows fails
        nwell.2a, diff/tap.9 and nwell.4, because our nwell and implants reach
@@ -237,7 +241,7 @@ characterised.
        (0.69, 2.21); the other lies under the Y riser.
      - low
      - None. One landing per pin passed the OpenROAD probe.
-     - The routed check later (``dualrail:routed``).
+     - The routed check, on the four ``drt__nor2b_1`` of the block.
    * - 22
      - The 26-transistor C2 of the first plan, with four series branches in each
        network, switched in 271 ps rising and 278 ps falling in a schematic
@@ -332,7 +336,8 @@ characterised.
        grid points lie 0.115 um under the ``pbc`` lane.
      - low
      - None yet. A and B keep five clear landings each.
-     - The routed check (``dualrail:routed``), which no router has run yet.
+     - The routed check, whose block routes C of four ``drt__or3b_1`` with no
+       violation.
    * - 31
      - The first balance bench keyed each device node by its name. The
        reference of OR3DUMMY joins devices from three netlists, and the tie

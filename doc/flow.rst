@@ -19,6 +19,42 @@ environment under ``build/venv``, prints ``signoff/pending`` and then runs the
 build, pytest and the sign-off. It prints the wall time of each stage as a line
 ``stage NAME: N s``.
 
+The routed block
+----------------
+
+The routed check of the sign-off needs a placed and routed block that uses
+every row cell as it is now drawn. ``flow/block.v`` is a flat netlist of four
+secured NAND slices, each of four ``drt__c2_1``, one ``drt__or3b_1`` and one
+``drt__or3dummy_1`` wired as the Protocol table of the architecture gives,
+and for each bit a ``drt__nor2b_1`` on y0 and y1 whose output is 1 while the
+bit is NULL. ``python -m dualrail.block`` refuses the netlist before OpenROAD
+runs when a row cell of ``signoff/dualrail.toml`` is neither instantiated nor
+inserted by the flow, when an instance's pins differ from its LEF, or when a
+net has no driver, two drivers or no load.
+
+``flow/block.tcl`` runs in one OpenROAD process on one thread. It reads the
+kit's ``sky130_fd_sc_hd__nom.tlef``, ``lef/site.lef`` and the cell LEFs of
+``build/lef``, and floorplans rows of ``unit12t`` at 50 % utilisation with a
+margin of two rows and 18 sites around the core. The li1 tracks lie on the
+template's pin grid and the metal tracks are the kit's. ``tapcell`` places
+``drt__tap_1`` at the distance that ``drt::tap_distance`` derives from the rule
+table (31 sites, 14.26 um) and as the endcap of every row. The met1 rails
+follow the rows and a met4 grid of 1.6 um straps joins them, with the block's
+VDD and VSS pins on met4. After global and detailed placement,
+``filler_placement`` puts ``drt__fill_1`` on every empty site, because a gap of
+one to three sites breaks nwell.2a and a wider one nwell.4 and LU.3. Signals
+are routed on met1 to met4. The script stops with an error when
+``detailed_route`` leaves a violation, and writes ``build/block/final.odb``,
+``final.def`` and OpenROAD's wire length of each net.
+
+``python -m dualrail.routed`` then reads the DEF, fails when a site of a row is
+empty or held twice or when a cell is flipped against its row, and prints the
+block's size, utilisation and wire length into ``build/block/figures.txt``.
+``flow/stream.py``, run by the Python of ``PYTHON_EXE`` (which has the klayout
+module), reads the DEF through the kit's KLayout layer map and takes every cell
+from its Magic GDS, never from its LEF, into ``build/block/final.gds``.
+``[routed]`` in ``signoff/dualrail.toml`` names the three files.
+
 Run times
 ---------
 

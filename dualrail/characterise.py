@@ -404,7 +404,8 @@ def characterise(job):
 
 # liberty
 
-TAP = "drt__tap_1"
+# cells with rails and wells only, written with their area and supply pins
+PHYSICAL = ("drt__fill_1", "drt__tap_1")
 STATETABLE = 'statetable ("A B", "IQ") {\n    table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";\n}'
 
 
@@ -537,10 +538,10 @@ def cell_group(result, size):
     return block(f'cell ("{cell.name}")', body)
 
 
-def tap_group(size):
+def physical_group(name, size):
     body = [f"area : {figure(size)};", "cell_leakage_power : 0.0000000000;", "dont_touch : true;",
             "dont_use : true;"] + power_pins()
-    return block(f'cell ("{TAP}")', body)
+    return block(f'cell ("{name}")', body)
 
 
 def area(lef_folder, name):
@@ -583,7 +584,7 @@ def library(corner, results, lef_folder):
               [f"process : 1.0000000000;", f"temperature : {figure(settings['temp'])};",
                f"voltage : {figure(vdd)};", 'tree_type : "balanced_tree";']),
     ] + templates
-    groups = [tap_group(area(lef_folder, TAP))]
+    groups = [physical_group(name, area(lef_folder, name)) for name in PHYSICAL]
     for result in sorted(results, key=lambda result: result["cell"]):
         groups.append(cell_group(result, area(lef_folder, result["cell"])))
     text = block(f'library ("drt__{corner}")', header + groups)

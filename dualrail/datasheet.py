@@ -51,6 +51,15 @@ DESCRIPTIONS = {
          ("VSS", "ground rail, tied to the substrate"),
          ("VPB", "n-well, tied to VDD inside the cell"),
          ("VNB", "substrate, tied to VSS inside the cell"))),
+    "drt__fill_1": Description(
+        "``drt__fill_1`` is one site of rails, n-well, substrate and implants, with no device and no signal pin. "
+        "The router fills every empty site of a row with it, because a gap of one to three sites between two "
+        "cells would break nwell.2a and a wider one nwell.4 and LU.3. Its VPB and VNB are tied by the taps of "
+        "its row.",
+        (("VDD", "power rail"),
+         ("VSS", "ground rail"),
+         ("VPB", "n-well, joined to the row's n-well"),
+         ("VNB", "substrate"))),
     "drt__c2_1": Description(
         "``drt__c2_1`` is a memoryless symmetric C-element. Y is set when A and B are both 1, cleared when both "
         "are 0, and held otherwise. The inner node n, which is Y inverted, is pulled by the majority of A, B "

@@ -189,7 +189,7 @@ def test_one_ngspice_process_for_each_cell_and_corner(tmp_path, monkeypatch):
     for corner in characterise.CORNERS:
         library = liberty.read(tmp_path / "lib" / f"drt__{corner}.lib")
         names = {cell.name for cell in library.all("cell")}
-        assert names == {"drt__tap_1", "drt__nor2b_1", "drt__or3dummy_1"}
+        assert names == {"drt__tap_1", "drt__fill_1", "drt__nor2b_1", "drt__or3dummy_1"}
 
 
 # settling

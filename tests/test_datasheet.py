@@ -118,7 +118,7 @@ def test_width_whole_and_just_past():
 
 def test_transistors_of_the_schematics():
     counts = {cell: datasheet.transistors(ROOT / "cells" / f"{cell}.cdl", cell) for cell in datasheet.DESCRIPTIONS}
-    assert counts == {"drt__tap_1": 0, "drt__c2_1": 18, "drt__nor2b_1": 6, "drt__or3b_1": 17,
+    assert counts == {"drt__tap_1": 0, "drt__fill_1": 0, "drt__c2_1": 18, "drt__nor2b_1": 6, "drt__or3b_1": 17,
                       "drt__or3dummy_1": 23}
     with pytest.raises(DatasheetError, match="SUBCKT drt__c2_1"):
         datasheet.transistors(ROOT / "cells" / "drt__nor2b_1.cdl", "drt__c2_1")
@@ -200,6 +200,6 @@ def test_liberty_area_against_lef(tmp_path, area, fails):
 
 def test_undescribed_liberty_cell_fails(tmp_path):
     changed = tmp_path / "tt.lib"
-    changed.write_text(LIBERTY[0].read_text().replace('cell ("drt__tap_1")', 'cell ("drt__fill_1")'))
-    with pytest.raises(DatasheetError, match="no description of drt__fill_1"):
+    changed.write_text(LIBERTY[0].read_text().replace('cell ("drt__tap_1")', 'cell ("drt__spare_1")'))
+    with pytest.raises(DatasheetError, match="no description of drt__spare_1"):
         write(tmp_path / "doc", liberty_paths=[changed, LIBERTY[1]], cells=["drt__nor2b_1"])

@@ -1,0 +1,2 @@
+[library
+cells = ["drt__c2_1"]

@@ -1,0 +1,10 @@
+module drt_block (a, b, y);
+  input a, b;
+  output y;
+
+  drt__c2_1 c (.A(a), .B(b), .Y(y));
+endmodule
+
+module drt_other (a);
+  input a;
+endmodule

@@ -20,7 +20,7 @@ signoff is installed on the machine and is not part of the repository. The Pytho
 
 ## Use
 
-`make` builds every view of every cell into build/: the Magic layout, GDS and LEF, the extracted netlists of the logic cells (`signoff extract`, into build/extracted/), the Liberty of each corner (build/lib/, written by `python -m dualrail.characterise`, one ngspice process for each cell and corner) and the Verilog models (build/verilog/). Cells and corners are built in parallel when make is given -j.
+`make` builds every view of every cell into build/: the Magic layout, GDS and LEF, the extracted netlists of the logic cells (`signoff extract`, into build/extracted/), the Liberty of each corner (build/lib/, written by `python -m dualrail.characterise`, one ngspice process for each cell and corner) and the Verilog models (build/verilog/). It also places and routes the test block of flow/block.v in OpenROAD (`flow/block.tcl`) and merges its DEF with the cells' GDS in KLayout (`flow/stream.py`, run by the Python that PYTHON_EXE names, /opt/eda/bin/python when unset) into build/block/final.gds, which the sign-off's routed check reads. `make block` builds only the block. Cells and corners are built in parallel when make is given -j.
 
 `make lef`, `make liberty` and `make verilog` copy the built views into lef/, lib/ and verilog/, where they are committed. The sign-off compares the committed views with the built ones.
 
@@ -42,9 +42,8 @@ The library is signed off only when the last line of `signoff run signoff/dualra
 | lib/ | committed Liberty of each corner |
 | verilog/ | committed Verilog models |
 | signoff/ | sign-off configuration, limits and the pending list |
-| dualrail/ | Python package: the project's own benches, the characteriser and the writers of the Verilog and datasheet views |
+| dualrail/ | Python package: the project's own benches, the characteriser, the writers of the Verilog and datasheet views, and the checks of the routed block's netlist and rows |
 | tests/ | pytest tests, their cases and fixtures, and the faults planted by the sign-off |
 | doc/ | documentation, with one datasheet for each cell in doc/cells/ |
-| flow/ | OpenROAD and KLayout scripts for the placed and routed block |
-| benches/ | ngspice decks of the project's own benches |
+| flow/ | netlist of the routed test block, and the OpenROAD and KLayout scripts that place, route and stream it |
 | build/ | everything built, never committed |
