@@ -48,9 +48,10 @@ characterised.
      - D is the largest distance that keeps every diffusion within reach of a
        tap contact in its own row, with ``drt__tap_1`` as endcap and no credit
        for neighbouring rows (the cell template, section Taps).
-     - ``tests/test_taps.py``, and the routed check of the sign-off, whose
-       Magic and KLayout DRC find no violation, LU.2 and LU.3 included, on the
-       block of ``flow/block.tcl`` with taps at the derived distance.
+     - ``tests/test_taps.py``, and the routed DRC of the sign-off, in which
+       Magic and KLayout found no violation, LU.2 and LU.3 included, on the
+       block of ``flow/block.tcl`` with taps at the derived distance (CI run
+       of commit 2aa0b21, ``doc/flow.rst``).
    * - 3
      - A Z-removal path that conducts only where its node would float needs two
        series devices, whose own middle node floats. In state (1, 1, 1) it sat
@@ -213,8 +214,9 @@ characterised.
      - Every empty site of a block is filled with ``drt__fill_1``
        (``filler_placement`` in the block flow). In the probe, a one-site
        filler with rails, nwell and implant bands removed every error.
-     - The routed check, whose Magic and KLayout DRC find no violation on the
-       block once ``filler_placement`` has filled it with ``drt__fill_1``, and
+     - The routed DRC, in which Magic and KLayout found no violation on the
+       block once ``filler_placement`` had filled it with ``drt__fill_1`` (CI
+       run of commit 2aa0b21), and
        ``python -m dualrail.routed``, which fails the build when a site of a
        row is left empty (``tests/test_routed.py``).
    * - 19

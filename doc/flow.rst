@@ -55,6 +55,41 @@ module), reads the DEF through the kit's KLayout layer map and takes every cell
 from its Magic GDS, never from its LEF, into ``build/block/final.gds``.
 ``[routed]`` in ``signoff/dualrail.toml`` names the three files.
 
+The block of the CI run of commit 2aa0b21 on 2026-12-20, as
+``build/block/figures.txt`` and OpenROAD's log give it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - value
+   * - die
+     - 47.80 x 47.56 um
+   * - core
+     - 7 rows of 67 sites, 880.2 um2
+   * - cells of the netlist
+     - 28 (16 ``drt__c2_1``, 4 each of ``drt__or3b_1``, ``drt__or3dummy_1``
+       and ``drt__nor2b_1``), 488.0 um2
+   * - taps and fills
+     - 23 ``drt__tap_1`` (14 of them endcaps), 186 ``drt__fill_1``
+   * - utilisation
+     - 55.4 % of the core, 60.3 % with the taps
+   * - wire length
+     - 973.7 um (met1 95.9, met2 715.0, met3 144.4, met4 18.4 um)
+   * - detailed routing
+     - no violation
+   * - run time
+     - 53 s for ``flow/block.tcl`` in the CI build, beside the
+       characterisation; 64 s for ``make block`` alone on two cores
+       (``taskset -c 0,1``), of which pin access took 25 s
+
+The wire length is the sum of the DEF's routed segments, which
+``tests/test_routed.py`` compares with OpenROAD's own wire length of each net
+(972.9 um for this block). All 28 signal pins of the block lie on one edge, where
+``place_pins`` put them, and the flow is not driven by timing because it reads
+no Liberty.
+
 Run times
 ---------
 
@@ -102,6 +137,11 @@ signoff 61 s. Nearly all of the build is the characterisation, whose longest
 process is ``drt__c2_1`` at ``ss_100C_1v60``. In the sign-off, ``arcs`` took
 22 s and ``logic`` 17 s.
 
+The CI run of commit 2aa0b21, which adds ``drt__fill_1`` and the routed block,
+ran the build in 114 s, pytest in 73 s (337 tests) and signoff in 41 s. The
+block flow ran inside the build beside the characterisation, and the routed
+check took 14 s of the sign-off.
+
 Characterisation times
 ----------------------
 
@@ -137,7 +177,7 @@ at operating points, which are counted with them.
      - 48.3 s
      - 72.9 s
 
-The eight processes add up to 736 s. The same characterisation of commit
+The eight processes add up to 736 s. In the CI run of commit 2aa0b21, whose characteriser is the same, they took 455 s in all, from 19.4 s for ``drt__nor2b_1`` at tt to 109.9 s for ``drt__c2_1`` at ss. The same characterisation of commit
 6f8f308, whose characteriser differs from a4c2287's only in an unused
 argument, pinned to two cores with ``taskset -c 0,1`` on 2026-12-20, took
 6 min 36 s, as on the two-core machine that the CI budget of 60 minutes
