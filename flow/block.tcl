@@ -46,10 +46,10 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-# taps at the derived distance, endcaps at both ends of every row (finding 2 of the design review)
+# taps at the rule table's distance, and as endcaps at both ends of every row
 tapcell -distance [drt::tap_distance] -tapcell_master drt__tap_1 -endcap_master drt__tap_1
 
-# supplies: the bodies are tied by the taps
+# supplies, with the bodies on the rails
 add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VDD$} -power
 add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VSS$} -ground
@@ -58,6 +58,7 @@ global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
 add_pdn_stripe -grid grid -layer met1 -width [drt::get rail_width] -followpins
+# met4 straps at the width and pitch of the kit's own grid
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 6.0
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
