@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dualrail import lef
+
 # cells that flow/block.tcl places itself, with the command that does it
 INSERTED = {"drt__tap_1": "tapcell", "drt__fill_1": "filler_placement"}
 
@@ -282,32 +284,10 @@ def read(path):
 
 
 def lef_pins(path, cell):
-    """Direction, INPUT or OUTPUT, of each signal pin of the macro."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path}: no such LEF file")
     try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise BlockError(f"{path}: not a text file") from None
-    macro = re.search(r"^\s*MACRO\s+%s\s*$(.*?)^\s*END\s+%s\s*$" % (re.escape(cell), re.escape(cell)),
-                      text, re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise BlockError(f"{path}: no MACRO {cell}")
-    pins = {}
-    for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro.group(1),
-                                 re.MULTILINE | re.DOTALL):
-        use = re.search(r"^\s*USE\s+(\w+)", body, re.MULTILINE)
-        if use and use.group(1).upper() in ("POWER", "GROUND"):
-            continue
-        direction = re.search(r"^\s*DIRECTION\s+(\w+)", body, re.MULTILINE)
-        if not direction:
-            raise BlockError(f"{path}: pin {name} of {cell} has no DIRECTION")
-        if direction.group(1).upper() not in ("INPUT", "OUTPUT"):
-            raise BlockError(f"{path}: pin {name} of {cell} is {direction.group(1)}; "
-                             "a signal pin must be INPUT or OUTPUT")
-        pins[name] = direction.group(1).upper()
-    return pins
+        return lef.pins(path, cell)
+    except lef.LefError as error:
+        raise BlockError(str(error)) from None
 
 
 def library(config_path):
@@ -352,9 +332,9 @@ def check(netlist_path, config_path, lef_dir):
     # masters and their pins
     views = {}
     for master in sorted(masters - set(INSERTED)):
-        lef = Path(lef_dir) / f"{master}.lef"
-        if master in cells and lef.is_file():
-            views[master] = lef_pins(lef, master)
+        path = Path(lef_dir) / f"{master}.lef"
+        if master in cells and path.is_file():
+            views[master] = lef_pins(path, master)
     unknown = set()
     for instance in block.instances:
         master = instance.master
@@ -411,8 +391,8 @@ def main(argv=None):
     parser.add_argument("--lef-dir", default="lef")
     options = parser.parse_args(argv)
     try:
-        problems = check(options.netlist, options.config, options.lef_dir)
         block = read(options.netlist)
+        problems = check(options.netlist, options.config, options.lef_dir)
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
