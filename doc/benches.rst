@@ -2,7 +2,8 @@ Own benches
 ===========
 
 The benches below judge what ``signoff`` does not: memory in the inner nodes,
-the symmetry of the device network and the balance of the input rails. Each is
+the symmetry of the device network, the balance of the input rails and the
+supply charge that each input draws. Each is
 a Python module in ``dualrail/`` that ``signoff`` runs as a ``[[bench]]``
 command, once for each corner, on the netlist that ``signoff extract`` writes.
 A module reads the corner's header and netlist from the ``SIGNOFF_*``
@@ -37,6 +38,10 @@ layout, and a netlist that lacks one is refused.
      - ``dualrail/input_cap.py``
      - ``spread_pct``, ``cap_RAIL_ff``
      - ``input_cap_*``
+   * - ``charge_CELL``
+     - ``dualrail/charge.py``
+     - ``spread_pct``, ``spread_PHASE_pct``, ``q_PHASE_INPUT_fc``, ``difference_PHASE_fc``
+     - ``charge_*``
 
 Memory of the inner nodes
 -------------------------
@@ -170,11 +175,86 @@ an input to its own three nodes also feeds the current that is left at the end
 of the window. In the drawn cell that current reaches 0.175 % of the charge
 for B and C at ``ss_100C_1v60``, against the 0.2 % that the bench allows.
 
+Supply charge
+-------------
+
+Equal input capacitance and an isomorphic device graph do not give equal supply
+charge, because the bench of the input capacitance judges only the total load
+of each input and the balance bench leaves out the parasitic capacitors. The
+charge bench judges where that load goes. It makes one full return-to-zero
+cycle on each balanced input alone, with the other inputs held at 0 by ideal
+sources. The input rises at 0.2 ns and falls at 3.2 ns, each edge a 100 ps
+ramp, and the run ends at 6.2 ns. The output drives two inputs of the extracted
+C2, one through A and one through B, each with its other input low so that it
+never fires, and the loads take their supply from a source of their own. The
+cell's VDD and VPB share one source, whose charge is integrated over the
+evaluation phase (0.2 to 3.2 ns) and over the return phase (3.2 to 6.2 ns).
+Every input is a copy of the cell in one ngspice process.
+
+``spread_pct`` is the larger of the two phases' spreads, each (largest - least)
+/ mean x 100 over the inputs. For ``drt__or3dummy_1`` its A is set beside the
+three inputs of ``drt__or3b_1``. The deck takes the extracted C2, and for
+OR3DUMMY the extracted OR3B, from the folder of the netlist that it judges,
+which is where ``signoff`` writes every cell. The row holds 2 % at tt.
+
+An input's coupling to a node that stays at VDD while the input rises returns
+charge to the supply in the evaluation phase and draws it back in the return
+phase, and coupling to a node that falls with the input costs twice its charge
+in the return phase. A coupling between a lattice node that falls and one that
+stays high draws charge in the evaluation phase, and a lattice node's coupling
+to VSS draws it in the return phase. Each of these must match over the inputs.
+Coupling to VSS or between two inputs costs the cell's own supply nothing.
+
+C2's A and B are printed with no spread and no row. In every code of a slice
+one C2 sees A rise alone and another sees B rise alone, so the difference of
+C2's own inputs cancels. The bench prints ``difference_PHASE_fc`` for every
+cell, and for C2 the charges and the differences only. ``signoff`` runs no
+bench that no row uses, so C2's figures come from ``signoff sim
+signoff/dualrail.toml charge_c2``. With one input alone C2 does not fire, its
+mid nodes draw little, and in the evaluation phase the couplings return more
+than the cell draws.
+
+.. list-table:: C2's charges in fC, from ``signoff sim`` on 2026-12-20 on the C2 of commit 32016da, which this work leaves unchanged
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - corner
+     - A, evaluation
+     - B, evaluation
+     - A, return
+     - B, return
+   * - ``tt_025C_1v80``
+     - -1.991
+     - -2.059
+     - 6.737
+     - 6.341
+   * - ``ss_100C_1v60``
+     - -1.665
+     - -1.722
+     - 6.123
+     - 5.777
+
+In NOR2B the output falls in the evaluation phase, so the cell's supply gives
+no switching charge there, and the couplings return slightly more than it
+draws. The mean of that phase is below zero, a spread over it has no meaning,
+and the bench exits with status 1 after printing the charges. ``charge_nor2b``
+stays open for that reason.
+
+With one input high, OR3B's three lattice nodes on that input's side are pulled
+towards ``n`` through p-devices and settle as 1/t to a degraded level. Their
+junctions to the nwell draw supply current all the while, about 50 nA at the
+end of the evaluation phase at tt, which grows with the log of the phase's
+length and never dies out. The current left at the end of each phase, taken
+over the phase, is therefore held under 2 % of the charge of the whole cycle
+rather than of the phase, so that a switching transient that the window cuts
+off still fails.
+
 Tests and second methods
 ------------------------
 
-``tests/test_memoryless.py``, ``tests/test_balance.py`` and
-``tests/test_input_cap.py`` hold the benches' own tests. Besides the limits and
+``tests/test_memoryless.py``, ``tests/test_balance.py``,
+``tests/test_input_cap.py`` and ``tests/test_charge.py`` hold the benches' own
+tests. Besides the limits and
 the failing inputs, they include the following cases.
 
 * The de Bruijn sequence holds every ordered triple (and pair) of 7, 4, 3
@@ -209,3 +289,22 @@ the failing inputs, they include the following cases.
   2 pi f, taken at 91 bias points from 0 to VDD and averaged over the swing.
   On the committed NOR2B (``tests/fixtures/input_cap_drt__nor2b_1.spice``)
   they gave 2.4877 fF and 2.4926 fF, 0.20 % apart, and the test allows 2 %.
+* The charge bench's spread just past the locked limit fails and just under
+  passes, in either phase, whichever input is largest or least, and the worse
+  phase is taken in either order. A missing, garbled or port-less netlist, a
+  missing or wrong C2 load, a tail just past the guard and a phase whose mean
+  is not positive each fail. NOR2B is refused with its charges printed, and
+  C2 prints its charges with no spread.
+* A copy of the extracted OR3B with 0.3 fF added from C to ``pa``
+  (``tests/cases/charge_or3b_c_pa.spice``, written by ``planted()`` in the
+  test from ``tests/fixtures/charge_drt__or3b_1.spice``) must fail
+  ``charge_or3b``.
+* The return-phase charge of OR3B's A is compared at tt with the charge that
+  the supply must give to move every plate on VDD, VPB or an inner net, taken
+  from the netlist's capacitors and from each device's BSIM4 capacitances at 8
+  points between the state at the end of the evaluation phase and the state
+  with every input low. On the fixture of the redrawn cell the bench gave
+  12.970 fC and the sum 13.467 fC, 3.7 % apart, and the test allows 10 %,
+  which a factor of 2 or the evaluation phase's 19.94 fC would exceed. The
+  sum leaves out the charge that A's falling edge couples into ``n`` and Y
+  and that the devices bring back from VSS and Y.

@@ -18,7 +18,10 @@ section Review of the C2 change, and their figures come from its probes.
 Findings 26 and 27 came up while the memoryless and input capacitance benches
 and the 18-transistor C2 were built, findings 28 to 31 while OR3B, OR3DUMMY
 and the balance bench were built, and findings 32 and 33 while the cells were
-characterised.
+characterised. Findings 34 to 38 are those of the design review's section
+Review of the slice plan (its findings 16 to 20), whose figures come from that
+review's stand-ins. Findings 39 to 42 came up while the charge bench was built
+and OR3B was redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -316,10 +319,9 @@ characterised.
      - medium
      - Four strips whose gates all run A, B, C, so the columns are
        A B C | A B C and each input has one column in each half. The input
-       lines lie in three pad rows, with a VSS line under A and a ``pa`` line
-       over C standing in for the neighbours that B has on both sides. The
-       cell is 10 sites wide.
-     - ``input_cap_or3b``, 0.156 % at tt and 0.162 % at ss; ``balance_or3b``.
+       lines lie in three pad rows, and the outer lines have neighbours drawn
+       for them (finding 36). The cell is 10 sites wide.
+     - ``input_cap_or3b`` and ``balance_or3b``.
    * - 29
      - The input capacitance bench refuses a measurement when the current left
        at the end of its 3 ns window, taken over the window, exceeds 0.2 % of
@@ -333,13 +335,16 @@ characterised.
      - ``input_cap_or3b``, which fails rather than print a figure when the
        guard is not met.
    * - 30
-     - OR3B's C pin has one landing with met1 clear for a router's via, at
+     - OR3B's C pin had one landing with met1 clear for a router's via, at
        (4.37, 1.87) past the end of the ``pca`` and ``pbc`` lanes. Its other
        grid points lie 0.115 um under the ``pbc`` lane.
      - low
-     - None yet. A and B keep five clear landings each.
-     - The routed check, whose block routes C of four ``drt__or3b_1`` with no
-       violation.
+     - The C line turns down at the last pin column to the A row, which gives
+       it landings at (4.37, 1.19), (4.37, 1.53) and (4.37, 1.87), all in one
+       column. A and B keep five clear landings each.
+     - ``tests/test_lef.py``, which counts the landings of every input pin
+       of the committed LEFs, and the routed check on the four
+       ``drt__or3b_1`` of the block.
    * - 31
      - The first balance bench keyed each device node by its name. The
        reference of OR3DUMMY joins devices from three netlists, and the tie
@@ -373,3 +378,109 @@ characterised.
        extraction. The rows stand open with a reason that starts with 'tool:'.
      - ``tests/test_ties.py``, which extracts the tap's GDS with Magic, reads
        0 ohm on both ties and refuses a copy without its n-tap contact.
+   * - 34
+     - The logic cells of a slice take 60 sites, and no split of them into two
+       rows gives 30 and 30. The best split needs two rows of 33 sites with a
+       tap inside, 123.9 um2 against the 120 um2 of ``area_slice``.
+     - high
+     - The slice is one row of tap, six logic cells and tap, 62 sites or
+       116.4 um2, whose farthest diffusion lies 13.95 um from a tap contact.
+     - ``area_slice`` and the drc check of the tiled slice, not built yet
+       (``brief:cell:drt__nand_slice``, ``dualrail:spec:area_slice``).
+   * - 35
+     - In a stand-in macro at ``ss_100C_1v60``, ``ACK`` crosses 50 % 2.05 ns
+       after the last bit's edge, so the memoryless bench's 2 ns sample reads
+       it at 36 % of VDD and refuses a correct macro.
+     - high
+     - The macro's slot and sample age come from its own slowest arc to
+       ``ACK`` at ss with a stated margin, the same at both corners.
+     - A test of the sample age against the macro Liberty, and
+       ``memoryless_array4`` at both corners, with the macro
+       (``brief:cell:drt__nand_array4``).
+   * - 36
+     - In the OR3B of the third landing, pin C coupled 0.277 fF to the lattice
+       node ``pa``, against 0.024 fF from A and 0.035 fF from B. ``pa`` rests
+       at VDD, so that part of C's load drew no supply charge, and a stand-in
+       slice spread 2.3 % in the evaluation phase while ``input_cap_or3b``
+       (0.16 %) and ``balance_or3b`` passed. The charge bench measured 4.30 %
+       at tt and 4.28 % at ss on that cell.
+     - medium
+     - The charge bench bounds the spread of supply charge over which input
+       cycles alone at 2 % at tt. OR3B is redrawn: the line over C is VSS,
+       taken to the rail by a poly jumper between the halves, and a short
+       ``n`` line lies under A (finding 40). OR3DUMMY follows, because both are
+       drawn by one procedure. The redrawn cells spread 1.44 % and 1.54 % at
+       tt.
+     - ``charge_or3b`` and ``charge_or3dummy``, and in
+       ``tests/test_charge.py`` a copy of the extracted OR3B with 0.3 fF from
+       C to ``pa`` (``tests/cases/charge_or3b_c_pa.spice``), which must fail.
+       ``charge_slice`` on the extracted slice comes with the slice.
+   * - 37
+     - The row "largest ``ACK`` voltage while any bit is NULL" reads 100 % in
+       the return phase of a correct macro, and cut to the evaluation phase it
+       passes a tree whose last C-element is an AND.
+     - medium
+     - ``early_ack_array4`` covers the evaluation phase before the last bit
+       arrives, and ``ack_hold_array4`` asks for ``ACK`` at no less than 90 %
+       of VDD while any bit is still VALID after it rose. The fault
+       ``array4_ack_and`` must fail it.
+     - ``early_ack_array4``, ``ack_hold_array4`` and the ``array4_ack_and``
+       fault, with the macro (``brief:cell:drt__nand_array4``).
+   * - 38
+     - The first budget table added up to 65 minutes on two cores before
+       pytest, had no line for the macro's block, and its slice and macro
+       bench rates were 8 and 12 times the measured ones.
+     - medium
+     - The table is rebuilt from measured rates, with lines for the macro's
+       characterisation and block.
+     - The stage times of the CI runs in ``doc/flow.rst``. The times on two
+       cores for every cell and corner come with the remaining leaf cells
+       (``brief:cell:drt__nor3b_1``).
+   * - 39
+     - In NOR2B the output falls in the evaluation phase, so the cell's supply
+       gives no switching charge there. The charge bench read -0.26 fC for A
+       and -0.45 fC for B at tt on the committed cell, and a spread over a
+       mean below zero has no meaning.
+     - low
+     - None in the project. The bench exits with status 1 after printing the
+       charges, and ``charge_nor2b`` stays open until the row states what a
+       phase without switching charge is measured against. The return phase
+       spread 0.73 % on the same run.
+     - ``tests/test_charge.py``, which runs the bench on the extracted NOR2B
+       and expects the refusal with the charges printed.
+   * - 40
+     - The redrawn OR3B still spreads 1.44 % at tt and 1.32 % at ss, against
+       the aim of 1 %. B draws 0.25 fC more than A and C in the evaluation
+       phase through couplings that no other input has (``pa`` to ``pab``
+       0.106 fF, ``pc`` to ``pbc`` 0.105 fF), and the ``pbc`` lane, which runs
+       the width of both halves, couples 0.097 fF to VSS, so that B and C
+       draw more than A in the return phase.
+     - medium
+     - None yet. Making every lattice node's wiring alike needs a new order of
+       the strips, and the two orders of four strips that the lattice allows
+       both leave one pair node spanning the cell. Local changes brought the
+       spread from 2.34 % to 1.44 %: the ``n`` line under A in place of a VSS
+       line, ``pc`` along the p0 mcons, ``pbc`` climbing to the first lane
+       past ``pca``, and the B line run on to keep the loads matched.
+     - ``charge_or3b`` and ``charge_or3dummy``.
+   * - 41
+     - Counted on the committed LEFs with a landing square of 0.32 um kept
+       0.14 um from other met1, C2's B has one landing, NOR2B's A one and
+       NOR2B's B none. A pin on the top pad row lies 0.11 um too close to the
+       VDD rail for that square in any orientation.
+     - low
+     - None yet. The routed block reaches every one of these pins, because
+       the router turns the via's 0.26 um side towards the rail.
+     - ``tests/test_lef.py``, which lists the three pins as expected misses,
+       and the routed check.
+   * - 42
+     - With one input high, OR3B's lattice nodes on that input's side settle
+       as 1/t to a degraded level, and their nwell junctions draw about 50 nA
+       from the supply at the end of the evaluation phase at tt, 0.75 % of the
+       phase's charge. That part never dies out, so a guard of 0.2 % of the
+       phase's own charge refuses every run.
+     - low
+     - The charge bench holds the current left at the end of a phase, taken
+       over the phase, under 2 % of the whole cycle's charge.
+     - ``tests/test_charge.py``, with a tail just past and just under the
+       guard.

@@ -245,6 +245,33 @@ Other short jobs (pytest, one extraction) ran beside some of them.
      - 2.4 s
      - 2.6 s
 
+The charge benches were timed the same way on 2026-12-20, on the redrawn
+``drt__or3b_1`` and ``drt__or3dummy_1``, one after the other with nothing else
+running. ``charge_nor2b`` exits with status 1 once its one simulation is
+read, because its evaluation phase has no spread. ``charge_c2`` has no row, so
+``signoff run`` does not run it. The charge rows hold at tt alone, so a
+sign-off run makes only the tt runs of the other three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - bench
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - ``charge_or3b``
+     - 11.3 s
+     - 9.8 s
+   * - ``charge_or3dummy``
+     - 14.9 s
+     - 11.1 s
+   * - ``charge_nor2b``
+     - 4.8 s
+     - 6.0 s
+   * - ``charge_c2``
+     - 7.5 s
+     - 7.9 s
+
 The balance bench itself, run as ``python -m dualrail.balance CELL`` on the
 extracted netlist, took 0.4 to 0.6 s for each cell, most of it starting Python
 and importing networkx, so nearly all of its time under ``signoff sim`` is the

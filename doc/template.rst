@@ -344,13 +344,23 @@ rows to their contacts. The inputs are li1 lines on pin rows 3, 4 and 5 (A, B,
 C from the bottom), so that the A line crosses the B and C columns of the left
 half, the B line the C column of the left half and the A column of the right
 half, and the C line the A and B columns of the right half. The B line has an
-input line on either side, so the A line has a VSS line below it and the C line
-a ``pa`` line above it, which stays put whenever B or C rises. The C line starts
-over the start of the B line, and this length matches the three loads
-(``input_cap_or3b``). ``pca`` and ``pbc`` cross between the halves on two met1
-lanes under p1, and ``n`` drops to n0 at the left edge, where it crosses no
-input line. Each input pin keeps a landing with met1 clear: A at (1.61, 1.19),
-B at (1.61, 1.53) and C only at (4.37, 1.87), past the end of the lanes.
+input line on either side, so the outer lines get neighbours drawn for them,
+chosen for the supply charge as well as the load. A neighbour that stays at VDD
+while its input rises hands charge from one phase to the other, so the C line
+has a VSS line above it, which a poly jumper in the gap between the halves
+takes down to the rail. The ``pbc`` lane runs over that VSS line, which makes
+the lattice nodes of B and C draw more in the return phase, and the A line has
+a short ``n`` line below it, joined to the last n0 contact, which the supply
+charges with ``n`` in every return. The C line starts at its own column and the
+B line runs on past its own, and with the two neighbour lines these lengths
+match the three loads (``input_cap_or3b``) and their supply charge
+(``charge_or3b``). ``pca`` and ``pbc`` cross between the halves on two met1
+lanes under p1, ``pbc`` climbing to the upper lane once past ``pca``, ``pc``
+runs along the p0 mcons beside the VDD rail, and ``n`` drops to n0 at the left
+edge, where it crosses no input line. A and B keep five landings
+each with met1 clear. The C line runs past the end of the lanes to the last pin
+column and turns down there to the A row, which gives it three landings in that
+column.
 
 ``drt__or3dummy_1`` is the same drawing with B and C wired as the inner nets
 ``db`` and ``dc``, and four more sites on the right. There one full column

@@ -24,8 +24,9 @@ class MeasurementError(Exception):
     pass
 
 
-def charge(time, current, start, stop):
-    """Charge that a current waveform carries from start to stop, by the trapezoid rule."""
+def integral(time, current, start, stop):
+    """Charge that a current waveform carries from start to stop, by the trapezoid rule, and the
+    current left at stop (its mean over the last TAIL) times the window."""
     time = numpy.asarray(time, dtype=float)
     current = numpy.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape:
@@ -42,9 +43,13 @@ def charge(time, current, start, stop):
     points = numpy.concatenate(([start], time[inside], [stop]))
     values = numpy.interp(points, time, current)
     total = float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2)
-
-    # settled by the end
     residue = abs(float(numpy.mean(values[points >= stop - TAIL]))) * (stop - start)
+    return total, residue
+
+
+def charge(time, current, start, stop):
+    """Charge from start to stop of a current that has died out by stop."""
+    total, residue = integral(time, current, start, stop)
     if residue > TAIL_SHARE * abs(total):
         raise MeasurementError(f"the current has not died out by {stop:.4g} s: what is left, times the window, "
                                f"is {residue:.4g} C against {abs(total):.4g} C")
@@ -52,15 +57,15 @@ def charge(time, current, start, stop):
 
 
 def spread(values):
-    """(largest - least) / mean * 100, over the matched rails."""
+    """(largest - least) / mean * 100, over the matched rails or inputs."""
     values = [float(value) for value in values]
     if len(values) < 2:
         raise MeasurementError("a spread needs at least two values")
     if not all(numpy.isfinite(values)):
-        raise MeasurementError("a capacitance is not a number")
+        raise MeasurementError("a value is not a number")
     mean = sum(values) / len(values)
     if mean <= 0:
-        raise MeasurementError(f"the mean capacitance {mean:.4g} is not positive")
+        raise MeasurementError(f"the mean {mean:.4g} is not positive")
     return (max(values) - min(values)) / mean * 100
 
 

@@ -91,21 +91,28 @@ proc drt::or3 {{nets {A B C}}} {
         drt::gate $x $y $top
     }
 
-    # inputs, one pad row each, climbing from A to C; the C line starts over
-    # the start of the B line, which matches the three loads, and runs on to
-    # the last pin column, its only landing clear of the pbc lane
+    # inputs, one pad row each, climbing from A to C; the C line runs on to
+    # the last pin column, past the end of the pbc lane, and turns down there
+    # to the A row, which gives it landings clear of met1. The B line runs on
+    # beside it to the column before, which matches the three loads
     set last [expr {int(($sites * $site - [drt::get pin_x0]) / $site)}]
     foreach left $column(left) right $column(right) y $rows net $nets {
         drt::pcon $left $y v h
         drt::pcon $right $y v h
         set x0 [expr {$left - $pad}]
         set x1 [expr {$right + $pad}]
+        if {$y == [lindex $rows 1]} {
+            set x1 [expr {[drt::pin_x [expr {$last - 1}]] + $half}]
+        }
         if {$y == [lindex $rows end]} {
-            set x0 [expr {$b1 - $pad}]
+            set x0 [expr {$c1 - $pad}]
             set x1 [expr {[drt::pin_x $last] + $half}]
         }
         if {[lsearch -exact $ports $net] >= 0} {
             drt::pin $net $x0 [expr {$y - $half}] $x1 [expr {$y + $half}] input
+            if {$y == [lindex $rows end]} {
+                drt::li [drt::pin_x $last] $y [drt::pin_x $last] [expr {[lindex $rows 0] - $half}]
+            }
         } else {
             drt::li $x0 $y $x1 $y
             drt::name $net [expr {$x0 + $pad}] $y
@@ -118,16 +125,29 @@ proc drt::or3 {{nets {A B C}}} {
     drt::to_rail $l0 $yp0 VDD
     drt::to_rail $r2 $yp0 VDD
 
-    # the A line has a VSS line below it and the C line a pa line above it,
-    # standing in for the neighbours that the B line has on both sides; pa
-    # stays put whenever B or C rises
+    # neighbours of the outer input lines. An input's coupling to a node that
+    # stays at VDD while the input rises hands supply charge from one phase
+    # to the other, so the C line gets a VSS line above it, taken down to the
+    # rail by a poly jumper in the gap between the halves. The pbc lane runs
+    # over that line, so the lattice nodes of B and C draw more in the return
+    # phase than those of A; the A line gets a short n line below it, which
+    # the supply charges with n in every return, to make up the difference
+    set nend [expr {$l3 + $half + [drt::get diff_encl_end]}]
+    set xjump [expr {$nend + [drt::get poly_diff] + [drt::get gate_length] / 2.0}]
+    set xdrop [expr {$nend + [drt::get pcon_ndiff] + $half}]
     set yfloor [expr {$mn0 + $half + [drt::get li_space] + [drt::get li_width] / 2.0}]
-    drt::li $l0 $yn0 $l0 $yfloor
-    drt::li $l2 $yn0 $l2 $yfloor
-    drt::li [expr {$l0 - $half}] $yfloor $a2 $yfloor
+    drt::li $l3 $yn0 $l3 $yfloor
+    drt::li [expr {$l3 - $half}] $yfloor $xdrop $yfloor
+
     set yceiling [drt::get b_pads]
-    drt::li $l3 $yp1 $l3 $yceiling
-    drt::li [expr {$b1 - $pad}] $yceiling [expr {$r3 + $half}] $yceiling
+    set ydrop [expr {$yfloor - [drt::get li_width] / 2.0 - [drt::get li_space] - $pad}]
+    set gl [expr {[drt::get gate_length] / 2.0}]
+    drt::li [expr {$c1 - $pad}] $yceiling [expr {$r3 + $half}] $yceiling
+    drt::gate $xjump $ydrop $yceiling
+    drt::rect poly [expr {$xjump - $gl}] [expr {$ydrop - $gl}] $xdrop [expr {$ydrop + $gl}]
+    drt::pcon $xjump $yceiling v h
+    drt::pcon $xdrop $ydrop v v
+    drt::to_rail $xdrop $ydrop VSS
 
     # n: upper channel from the inverter gate, down at the left edge, where it
     # crosses no input line, and along the n0 mcons
@@ -160,8 +180,9 @@ proc drt::or3 {{nets {A B C}}} {
     drt::mcon $r0 $mp0 h
     drt::m1 $l2 $mp0 $r0 $mp0
 
-    # pca on a lane under the p1 mcons, pbc on a second lane around it, over
-    # the pa line
+    # pca on a lane under the p1 mcons, pbc on a second lane around it and
+    # over the VSS line; past the pca lane pbc climbs to the first lane, to
+    # keep off the VSS line
     drt::mcon $l2 $ym1 h
     drt::mcon $r0 $ym1 h
     drt::m1 $l2 $ym1 $l2 $lane
@@ -171,18 +192,21 @@ proc drt::or3 {{nets {A B C}}} {
     drt::mcon $l0 $ym1 v
     drt::mcon $r2 $ym1 h
     drt::m1 $l0 $ym1 $l0 $outer
-    drt::m1 $l0 $outer $r2 $outer
-    drt::m1 $r2 $outer $r2 $ym1
+    set xrise [expr {$r0 + 2 * $m1w + $m1s}]
+    drt::m1 $l0 $outer $xrise $outer
+    drt::m1 $xrise $outer $xrise $lane
+    drt::m1 $xrise $lane $r2 $lane
+    drt::m1 $r2 $lane $r2 $ym1
 
-    # pb in the upper channel, pc on met1 above it
+    # pb in the upper channel, pc on met1 along the p0 mcons, where its
+    # coupling to the VDD rail brings C's evaluation charge up to A's
     drt::li [expr {$r1 - $half}] $yup [expr {$r3 + $half}] $yup
     drt::li $r1 $yp0 $r1 $yup
     drt::li $r3 $yp1 $r3 $yup
     drt::mcon $r3 $mp0 h
     drt::mcon $r1 $ym1 h
-    drt::m1 $r3 $mp0 $r3 $yup
-    drt::m1 $r3 $yup $r1 $yup
-    drt::m1 $r1 $yup $r1 $ym1
+    drt::m1 $r3 $mp0 $r1 $mp0
+    drt::m1 $r1 $mp0 $r1 $ym1
 
     # output: met1 up the left edge
     set ymid [expr {([drt::get a_pads] + [drt::get b_pads]) / 2.0}]
