@@ -403,14 +403,14 @@ and OR3B was redrawn.
        at VDD, so that part of C's load drew no supply charge, and a stand-in
        slice spread 2.3 % in the evaluation phase while ``input_cap_or3b``
        (0.16 %) and ``balance_or3b`` passed. The charge bench measured 4.30 %
-       at tt and 4.28 % at ss on that cell.
+       at tt and 4.28 % at ss on that cell, the OR3B of commit 32016da.
      - medium
      - The charge bench bounds the spread of supply charge over which input
        cycles alone at 2 % at tt. OR3B is redrawn: the line over C is VSS,
        taken to the rail by a poly jumper between the halves, and a short
        ``n`` line lies under A (finding 40). OR3DUMMY follows, because both are
        drawn by one procedure. The redrawn cells spread 1.44 % and 1.54 % at
-       tt.
+       tt in the CI run of commit 4a21a84.
      - ``charge_or3b`` and ``charge_or3dummy``, and in
        ``tests/test_charge.py`` a copy of the extracted OR3B with 0.3 fF from
        C to ``pa`` (``tests/cases/charge_or3b_c_pa.spice``), which must fail.
@@ -449,19 +449,21 @@ and OR3B was redrawn.
      - ``tests/test_charge.py``, which runs the bench on the extracted NOR2B
        and expects the refusal with the charges printed.
    * - 40
-     - The redrawn OR3B still spreads 1.44 % at tt and 1.32 % at ss, against
+     - The redrawn OR3B still spreads 1.44 % at tt (CI run of commit
+       4a21a84) and 1.32 % at ss (``signoff sim`` of the same commit), against
        the aim of 1 %. B draws 0.25 fC more than A and C in the evaluation
        phase through couplings that no other input has (``pa`` to ``pab``
-       0.106 fF, ``pc`` to ``pbc`` 0.105 fF), and the ``pbc`` lane, which runs
-       the width of both halves, couples 0.097 fF to VSS, so that B and C
-       draw more than A in the return phase.
+       0.106 fF, ``pc`` to ``pbc`` 0.105 fF in the extracted netlist), and the
+       ``pbc`` lane, which runs the width of both halves, couples 0.097 fF to
+       VSS, so that B and C draw more than A in the return phase.
      - medium
      - None yet. Making every lattice node's wiring alike needs a new order of
        the strips, and the two orders of four strips that the lattice allows
-       both leave one pair node spanning the cell. Local changes brought the
-       spread from 2.34 % to 1.44 %: the ``n`` line under A in place of a VSS
-       line, ``pc`` along the p0 mcons, ``pbc`` climbing to the first lane
-       past ``pca``, and the B line run on to keep the loads matched.
+       both leave one pair node spanning the cell. In bench runs of the
+       working layout the VSS line over C alone gave 2.34 %, and local changes
+       brought that to 1.44 %: the ``n`` line under A in place of a VSS line,
+       ``pc`` along the p0 mcons, ``pbc`` climbing to the first lane past
+       ``pca``, and the B line run on to keep the loads matched.
      - ``charge_or3b`` and ``charge_or3dummy``.
    * - 41
      - Counted on the committed LEFs with a landing square of 0.32 um kept

@@ -15,13 +15,10 @@ FALL = 3.2e-9
 EDGE = 100e-12
 STOP = 6.2e-9
 
-# With one input high, OR3B's lattice nodes on the side of that input are pulled towards n through
-# p-devices and settle as 1/t to a degraded level, and their junctions to the nwell draw supply
-# current all the while (about 50 nA at the end of the evaluation phase at tt, 0.75 % of the
-# phase's charge). That part grows with the log of the phase's length and never dies out. The
-# current left at a phase's end, times the phase, is therefore held under this share of the
-# cycle's charge (both phases, taken as magnitudes), rather than of the phase's own, which is
-# near zero in NOR2B's evaluation phase: a switching transient cut off by the window still fails.
+# OR3B's lattice nodes settle as 1/t while an input is high, and their nwell junctions draw about
+# 50 nA at the end of the evaluation phase at tt, which never dies out. The current left at a
+# phase's end, times the phase, is held under this share of the whole cycle's charge, because
+# NOR2B's evaluation phase has almost none of its own.
 SETTLED = 0.02
 
 # the extracted C2 of the load, and OR3B for OR3DUMMY, come from the netlists that make writes,
@@ -139,7 +136,7 @@ def differences(found):
 
 
 def extracted_cell(folder, name):
-    """The extracted netlist of another cell, which make writes beside the judged ones."""
+    """The extracted netlist of another cell, from the folder that make writes."""
     path = Path(folder) / f"{name}.spice"
     if not path.is_file():
         raise BenchError(f"{path}: no extracted netlist; 'make {path}' writes it")
