@@ -55,8 +55,10 @@ module), reads the DEF through the kit's KLayout layer map and takes every cell
 from its Magic GDS, never from its LEF, into ``build/block/final.gds``.
 ``[routed]`` in ``signoff/dualrail.toml`` names the three files.
 
-The block of the CI run of commit 2aa0b21 on 2026-12-20, as
-``build/block/figures.txt`` and OpenROAD's log give it:
+The block of the CI run of commit 85ad559 on 2026-12-20, as
+``build/block/figures.txt`` and OpenROAD's log give it. The block of commit
+2aa0b21 had the same size and cells, and 973.7 um of wire before OR3B was
+redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +78,17 @@ The block of the CI run of commit 2aa0b21 on 2026-12-20, as
    * - utilisation
      - 55.4 % of the core, 60.3 % with the taps
    * - wire length
-     - 973.7 um (met1 95.9, met2 715.0, met3 144.4, met4 18.4 um)
+     - 1021.3 um (met1 117.5, met2 756.8, met3 120.5, met4 26.5 um)
    * - detailed routing
      - no violation
    * - run time
-     - 53 s for ``flow/block.tcl`` in the CI build, beside the
-       characterisation; 64 s for ``make block`` alone on two cores
-       (``taskset -c 0,1``), of which pin access took 25 s
+     - 31 s for the block stage in the CI build, beside the
+       characterisation; for commit 2aa0b21, 64 s for ``make block`` alone on
+       two cores (``taskset -c 0,1``), of which pin access took 25 s
 
 The wire length is the sum of the DEF's routed segments, which
 ``tests/test_routed.py`` compares with OpenROAD's own wire length of each net
-(972.9 um for this block). All 28 signal pins of the block lie on one edge, where
+(1019.0 um for this block). All 28 signal pins of the block lie on one edge, where
 ``place_pins`` put them, and the flow is not driven by timing because it reads
 no Liberty.
 
@@ -140,7 +142,9 @@ process is ``drt__c2_1`` at ``ss_100C_1v60``. In the sign-off, ``arcs`` took
 The CI run of commit 2aa0b21, which adds ``drt__fill_1`` and the routed block,
 ran the build in 114 s, pytest in 73 s (337 tests) and signoff in 41 s. The
 block flow ran inside the build beside the characterisation, and the routed
-check took 14 s of the sign-off.
+check took 14 s of the sign-off. The CI run of commit 85ad559, which adds the
+charge bench and the redrawn OR3B, ran the build in 146 s, pytest in 124 s
+(397 tests and 3 expected misses) and signoff in 39 s.
 
 Characterisation times
 ----------------------
