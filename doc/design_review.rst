@@ -339,9 +339,10 @@ and OR3B was redrawn.
        (4.37, 1.87) past the end of the ``pca`` and ``pbc`` lanes. Its other
        grid points lie 0.115 um under the ``pbc`` lane.
      - low
-     - The C line turns down at the last pin column to the A row, which gives
-       it landings at (4.37, 1.19), (4.37, 1.53) and (4.37, 1.87), all in one
-       column. A and B keep five clear landings each.
+     - The C line turns down at the last pin column to the A row, and ``pbc``
+       leaves the lower lane before its end, which gives C landings at
+       (3.91, 1.87), (4.37, 1.87), (4.37, 1.53) and (4.37, 1.19). A keeps five
+       clear landings and B six.
      - ``tests/test_lef.py``, which counts the landings of every input pin
        of the committed LEFs, and the routed check on the four
        ``drt__or3b_1`` of the block.

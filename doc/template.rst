@@ -357,10 +357,10 @@ match the three loads (``input_cap_or3b``) and their supply charge
 (``charge_or3b``). ``pca`` and ``pbc`` cross between the halves on two met1
 lanes under p1, ``pbc`` climbing to the upper lane once past ``pca``, ``pc``
 runs along the p0 mcons beside the VDD rail, and ``n`` drops to n0 at the left
-edge, where it crosses no input line. A and B keep five landings
-each with met1 clear. The C line runs past the end of the lanes to the last pin
-column and turns down there to the A row, which gives it three landings in that
-column.
+edge, where it crosses no input line. A keeps five landings with met1 clear and
+B six. The C line runs past the end of the lower lane to the last pin column
+and turns down there to the A row, which gives it four landings, three of them
+in that column.
 
 ``drt__or3dummy_1`` is the same drawing with B and C wired as the inner nets
 ``db`` and ``dc``, and four more sites on the right. There one full column
