@@ -2,8 +2,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS = drt__tap_1 drt__fill_1 drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
-LOGIC = drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1
+CELLS = drt__tap_1 drt__fill_1 drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1 drt__nor3b_1 \
+	drt__inv_1 drt__inv_2 drt__tiehi_1 drt__tielo_1
+LOGIC = drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1 drt__nor3b_1 drt__inv_1 drt__inv_2 \
+	drt__tiehi_1 drt__tielo_1
 CORNERS = tt_025C_1v80 ss_100C_1v60
 
 LAYOUT = layout/rules.tcl layout/draw.tcl layout/or3.tcl layout/make.tcl

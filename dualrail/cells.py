@@ -32,6 +32,12 @@ CELLS = {
         Cell("drt__or3dummy_1", ("A",), ("Y",),
              ("n", "pa", "pb", "pc", "pab", "pbc", "pca", "db", "dc", "hi", "lo"), (),
              function="A", kit="sky130_fd_sc_hd__or3_1"),
+        Cell("drt__nor3b_1", ("A", "B", "C"), ("Y",), ("pa", "pb", "pc", "pab", "pbc", "pca"), ("A", "B", "C"),
+             function="!(A|B|C)", legal="!(A&B)&!(B&C)&!(C&A)", kit="sky130_fd_sc_hd__nor2_1"),
+        Cell("drt__inv_1", ("A",), ("Y",), (), (), function="!A", kit="sky130_fd_sc_hd__inv_1"),
+        Cell("drt__inv_2", ("A",), ("Y",), (), (), function="!A", kit="sky130_fd_sc_hd__inv_2"),
+        Cell("drt__tiehi_1", (), ("HI",), ("lo",), (), function="1"),
+        Cell("drt__tielo_1", (), ("LO",), ("hi",), (), function="0"),
     )
 }
 
