@@ -72,6 +72,9 @@ cycle of the cell's own protocol.
    * - ``drt__or3dummy_1``
      - 2
      - idle, A alone
+   * - ``drt__nor3b_1``
+     - 4
+     - idle, A alone, B alone, C alone, as in ``drt__or3b_1``
 
 A cycle has five slots of 2.5 ns (12.5 ns in all). Inputs arrive in slots 0
 and 1 and return in slots 2 and 3, and a lone input rises in slot 0 and falls
@@ -125,7 +128,7 @@ any fails, and a note names each exchange that failed.
      - exchanges
    * - ``drt__c2_1``, ``drt__nor2b_1``
      - A with B
-   * - ``drt__or3b_1``
+   * - ``drt__or3b_1``, ``drt__nor3b_1``
      - A with B, B with C, and A with C
    * - ``drt__or3dummy_1``
      - none; the cell must be isomorphic to a reference, below
@@ -161,7 +164,8 @@ process. The current must have died out by the end of the window: what remains,
 taken over the whole window, must stay under 0.2 % of the charge.
 
 ``spread_pct`` is (largest - least) / mean x 100 over the matched rails (A and B
-for ``drt__c2_1`` and ``drt__nor2b_1``, A, B and C for ``drt__or3b_1``).
+for ``drt__c2_1`` and ``drt__nor2b_1``, A, B and C for ``drt__or3b_1`` and
+``drt__nor3b_1``).
 
 Coupling from a rail to a net that moves the other way counts about twice. In
 NOR2B, Y falls as A or B rises, and in C2 the mid node ``ma`` falls as A rises
@@ -234,11 +238,16 @@ than the cell draws.
      - 6.123
      - 5.777
 
-In NOR2B the output falls in the evaluation phase, so the cell's supply gives
-no switching charge there, and the couplings return slightly more than it
-draws. The mean of that phase is below zero, a spread over it has no meaning,
-and the bench exits with status 1 after printing the charges. ``charge_nor2b``
-stays open for that reason.
+No node of a NOR rises in its evaluation phase, so the supply gives only
+crowbar and coupling charge there. In NOR2B the couplings return slightly more
+than the supply draws, and the mean is below zero (-0.26 fC for A and -0.45 fC
+for B at tt). In NOR3B the mean is about 2.2 fC, against 24 fC in the return
+phase. For these two cells the differences of the evaluation phase are
+therefore taken over the mean of the return phase, in which the same cycle
+charges the output and the lattice, and ``OVER`` in ``dualrail/charge.py``
+names them. Every other phase is taken over its own mean, and a mean that is
+not positive fails. Over its own mean, NOR3B's evaluation phase would spread
+14.6 % at tt, from a difference of 0.32 fC between B and A.
 
 With one input high, OR3B's three lattice nodes on that input's side are pulled
 towards ``n`` through p-devices and settle as 1/t to a degraded level. Their
@@ -293,8 +302,10 @@ the failing inputs, they include the following cases.
   passes, in either phase, whichever input is largest or least, and the worse
   phase is taken in either order. A missing, garbled or port-less netlist, a
   missing or wrong C2 load, a tail just past the guard and a phase whose mean
-  is not positive each fail. NOR2B is refused with its charges printed, and
-  C2 prints its charges with no spread.
+  is not positive each fail. A NOR's evaluation phase taken over the return
+  phase's mean is held to the same limits, with a mean below zero in the
+  evaluation phase taken as it is, and NOR2B's printed spread is checked
+  against its printed charges. C2 prints its charges with no spread.
 * A copy of the extracted OR3B with 0.3 fF added from C to ``pa``
   (``tests/cases/charge_or3b_c_pa.spice``, written by ``planted()`` in the
   test from ``tests/fixtures/charge_drt__or3b_1.spice``) must fail

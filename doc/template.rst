@@ -279,6 +279,10 @@ Cells
      - 23 (the network of ``drt__or3b_1``, two resting C2 output stages and a
        tie pair)
      - A Y
+   * - ``drt__nor3b_1``
+     - 9
+     - 15 (3 n-devices and the lattice of 12 p-devices of ``drt__or3b_1``)
+     - A B C Y
 
 In ``drt__c2_1`` three gate columns (A, Y and B) cross all four rows. The
 inverter's gate, left of them, crosses only the outer rows, and two short
@@ -361,6 +365,20 @@ edge, where it crosses no input line. A keeps five landings with met1 clear and
 B six. The C line runs past the end of the lower lane to the last pin column
 and turns down there to the A row, which gives it four landings, three of them
 in that column.
+
+``drt__nor3b_1`` is drawn by the same procedure with the inverter left out,
+so its rows hold the strips above less the first slot and gate, and the node
+``n`` is the port Y. The room left over when the drawing is rounded up to whole
+sites, 0.24 um, goes to the left edge. There the upper channel comes down on li1 to the Y pin in
+pin column 0 (pin rows 3 to 6), and a met1 line takes the pin down to the n0
+mcons. Y has two landings and A, B and C keep five, six and four.
+
+The cell is 9 sites wide, one more than the 8 aimed at. Eight sites would need
+both p rows to run as one unbroken strip of six devices each, under one order
+of the six gate columns that both rows share. A search over the 90 orders of
+the columns A, A, B, B, C, C finds no pair of such strips that holds the 12
+devices of the lattice (``tests/test_lattice.py``), so each p row is two
+strips with a diffusion gap between them, which takes 3.90 um.
 
 ``drt__or3dummy_1`` is the same drawing with B and C wired as the inner nets
 ``db`` and ``dc``, and four more sites on the right. There one full column

@@ -154,6 +154,7 @@ EXCHANGES = {
     "drt__c2_1": transpositions("A", "B"),
     "drt__nor2b_1": transpositions("A", "B"),
     "drt__or3b_1": transpositions("A", "B", "C"),
+    "drt__nor3b_1": transpositions("A", "B", "C"),
 }
 RESTING = {
     "drt__or3dummy_1": ("drt__or3b_1", "drt__c2_1", ("B", "C")),

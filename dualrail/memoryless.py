@@ -60,6 +60,7 @@ PROTOCOLS = {
     "drt__nor2b_1": Protocol(3, (IDLE, alone("A"), alone("B"))),
     "drt__or3b_1": Protocol(3, (IDLE, alone("A"), alone("B"), alone("C"))),
     "drt__or3dummy_1": Protocol(3, (IDLE, alone("A"))),
+    "drt__nor3b_1": Protocol(3, (IDLE, alone("A"), alone("B"), alone("C"))),
 }
 
 

@@ -1,7 +1,9 @@
 // drt__tap_1 and drt__fill_1 are inserted by flow/block.tcl
-module drt_block (a0, a1, b0, b1, y0, y1, empty);
+module drt_block (a0, a1, b0, b1, y0, y1, empty, valid, fired, one, zero);
   input [3:0] a0, a1, b0, b1;
   output [3:0] y0, y1, empty;
+  output valid, fired, one, zero;
+  wire none;
   wire [3:0] c00, c01, c10, c11;
 
   // slice 0: C00, C01 and C10 drive y1 through OR3B, C11 drives y0 through OR3DUMMY
@@ -39,5 +41,13 @@ module drt_block (a0, a1, b0, b1, y0, y1, empty);
   drt__or3b_1 s3_or (.A(c00[3]), .B(c01[3]), .C(c10[3]), .Y(y1[3]));
   drt__or3dummy_1 s3_dummy (.A(c11[3]), .Y(y0[3]));
   drt__nor2b_1 s3_empty (.A(y0[3]), .B(y1[3]), .Y(empty[3]));
+
+  // cells that no slice uses: slice 0's y1 cone seen as a NOR3 of its C-elements, which never
+  // fire together, and buffered out; slice 1's VALID; and the ties
+  drt__nor3b_1 s0_none (.A(c00[0]), .B(c01[0]), .C(c10[0]), .Y(none));
+  drt__inv_2 s0_fired (.A(none), .Y(fired));
+  drt__inv_1 s1_valid (.A(empty[1]), .Y(valid));
+  drt__tiehi_1 tie_one (.HI(one));
+  drt__tielo_1 tie_zero (.LO(zero));
 
 endmodule

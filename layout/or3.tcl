@@ -1,7 +1,8 @@
-# OR3B network and inverter, the same in drt__or3b_1 and drt__or3dummy_1;
+# OR3B network and inverter, the same in drt__or3b_1 and drt__or3dummy_1,
+# and without the inverter in drt__nor3b_1, whose output Y is the node n;
 # nets names the gates of the A, B and C columns, and a name that is not a
 # port of the cell gets a plain wire with an inner label
-proc drt::or3 {{nets {A B C}}} {
+proc drt::or3 {{nets {A B C}} {inverter 1}} {
     variable ports
     variable width
     set w [drt::get least_width]
@@ -30,19 +31,20 @@ proc drt::or3 {{nets {A B C}}} {
     set rows [list [drt::get lowest_pads] [drt::get low_pads] [drt::get a_pads]]
 
     # inverter slot s0 and gate c0, then two halves of slots 0..3 under the
-    # gate columns A B C; the room left in the last site goes between c0 and
-    # the first half, away from the A column
+    # gate columns A B C; the room left in the last site goes before the
+    # first half, away from the A column. Without the inverter that room
+    # holds the Y pin
     set s0 [expr {[drt::get diff_side] + $half + [drt::get diff_encl_end]}]
     set c0 [expr {$s0 + $shut}]
+    set lead [expr {$inverter ? $c0 + [drt::get open_gate] : $s0}]
     set gap [expr {2 * ($half + [drt::get diff_encl_end]) + [drt::get diff_space]}]
     set span [expr {2 * $shut + 2 * $pitch}]
-    set end [expr {$c0 + [drt::get open_gate] + 2 * $span + $gap + $half + [drt::get diff_encl_end]
-                   + [drt::get diff_side]}]
+    set end [expr {$lead + 2 * $span + $gap + $half + [drt::get diff_encl_end] + [drt::get diff_side]}]
     set sites [expr {int(ceil($end / $site - 1e-9))}]
     if {$sites * $site > $width + 1e-9} {
         error "the OR3 drawing needs $sites sites"
     }
-    set start [expr {$c0 + [drt::get open_gate] + $sites * $site - $end}]
+    set start [expr {$lead + $sites * $site - $end}]
     foreach side {left right} {
         set first [expr {$start + $shut}]
         set column($side) [list $first [expr {$first + $pitch}] [expr {$first + 2 * $pitch}]]
@@ -57,8 +59,9 @@ proc drt::or3 {{nets {A B C}}} {
 
     # n0: Y n VSS A n B VSS C n; the pads of n are cut short and widened, to
     # leave room for a VSS line under the A line
-    drt::strip n $s0 $l3 $bn0 $w
-    foreach x [list $s0 $l0 $l2] {
+    set first [expr {$inverter ? $s0 : $l0}]
+    drt::strip n $first $l3 $bn0 $w
+    foreach x [list {*}[expr {$inverter ? $s0 : ""}] $l0 $l2] {
         drt::dcon n $x $yn0
     }
     set c [drt::get contact]
@@ -69,7 +72,7 @@ proc drt::or3 {{nets {A B C}}} {
 
     # p0: Y n VDD A pa B pab C n | pab A pb B VDD C pc
     # p1:          pbc A n B pca C pa | pca A pc B pbc C pb
-    drt::segment p $bp0 $w $yp0 [list $s0 {*}$slot(left)]
+    drt::segment p $bp0 $w $yp0 [list {*}[expr {$inverter ? $s0 : ""}] {*}$slot(left)]
     drt::segment p $bp0 $w $yp0 $slot(right)
     drt::segment p $bp1 $w $yp1 $slot(left)
     drt::segment p $bp1 $w $yp1 $slot(right)
@@ -80,10 +83,12 @@ proc drt::or3 {{nets {A B C}}} {
     set xgate [expr {[drt::get npc_side] + [drt::get npc_encl] + $half}]
     set ylowgate [expr {$bn0 + $w + [drt::get pcon_ndiff] + $half}]
     set yupgate [expr {$bp0 - [drt::get pcon_pdiff] - $half}]
-    drt::gate $c0 $bottom $ylowgate
-    drt::gate $c0 $yupgate $top
-    drt::pcon $xgate $ylowgate v h
-    drt::pcon $xgate $yupgate v h
+    if {$inverter} {
+        drt::gate $c0 $bottom $ylowgate
+        drt::gate $c0 $yupgate $top
+        drt::pcon $xgate $ylowgate v h
+        drt::pcon $xgate $yupgate v h
+    }
     foreach x $column(left) {
         drt::gate $x $bottom $top
     }
@@ -151,18 +156,33 @@ proc drt::or3 {{nets {A B C}}} {
 
     # n: upper channel from the inverter gate, down at the left edge, where it
     # crosses no input line, and along the n0 mcons
-    set xn [expr {$s0 + $long + $m1s + $m1w}]
-    set xtap [expr {$s0 + $m1w + $m1s + $narrow}]
-    drt::li [expr {$xgate - $half}] $yup [expr {$l3 + $half}] $yup
     drt::li $l3 $yp0 $l3 $yup
     drt::li $l1 $yp1 $l1 $yup
-    drt::mcon $xtap $yup v
-    drt::m1 $xn $yup $xn $mn0
-    drt::li [expr {$xgate - $half}] $ylowgate [expr {$xtap + $half}] $ylowgate
-    drt::mcon $xtap $ylowgate v
     drt::mcon $l1 $mn0 h
     drt::mcon $l3 $mn0 h
-    drt::m1 $xn $mn0 $l3 $mn0
+    if {$inverter} {
+        set xn [expr {$s0 + $long + $m1s + $m1w}]
+        set xtap [expr {$s0 + $m1w + $m1s + $narrow}]
+        drt::li [expr {$xgate - $half}] $yup [expr {$l3 + $half}] $yup
+        drt::mcon $xtap $yup v
+        drt::m1 $xn $yup $xn $mn0
+        drt::li [expr {$xgate - $half}] $ylowgate [expr {$xtap + $half}] $ylowgate
+        drt::mcon $xtap $ylowgate v
+        drt::m1 $xn $mn0 $l3 $mn0
+    } else {
+        # the channel comes down the left edge on li to the Y pin, and met1
+        # takes the pin on to the n0 mcons
+        set xleft [expr {[drt::get li_side] + [drt::get li_width] / 2.0}]
+        set xpin [drt::pin_x 0]
+        set ypin [drt::get low_pads]
+        drt::li $xleft $yup [expr {$l3 + $half}] $yup
+        drt::li $xleft $ypin $xleft [expr {$yup + $half}]
+        drt::pin Y [expr {$xpin - $half}] [expr {[drt::get lowest_pads] - $half}] [expr {$xpin + $half}] \
+            [expr {[drt::get b_pads] + $half}] output
+        drt::mcon $xpin $ypin v
+        drt::m1 $xpin $ypin $xpin $mn0
+        drt::m1 $xpin $mn0 $l3 $mn0
+    }
 
     # p1 mcons sit at the top of their pads, to leave a met1 lane below
     set ym1 [expr {$yp1 + $pad - $half}]
@@ -209,18 +229,20 @@ proc drt::or3 {{nets {A B C}}} {
     drt::m1 $r1 $mp0 $r1 $ym1
 
     # output: met1 up the left edge
-    set ymid [expr {([drt::get a_pads] + [drt::get b_pads]) / 2.0}]
-    drt::mcon $s0 $mn0 h
-    drt::mcon $s0 $mp0 h
-    drt::m1 $s0 $mn0 $s0 $mp0
-    drt::mcon $s0 $ymid v
-    drt::pin Y [expr {[drt::pin_x 0] - $half}] [expr {[drt::get a_pads] - $half}] [expr {$s0 + $pad - $half}] \
-        [expr {[drt::get b_pads] + $half}] output
+    if {$inverter} {
+        set ymid [expr {([drt::get a_pads] + [drt::get b_pads]) / 2.0}]
+        drt::mcon $s0 $mn0 h
+        drt::mcon $s0 $mp0 h
+        drt::m1 $s0 $mn0 $s0 $mp0
+        drt::mcon $s0 $ymid v
+        drt::pin Y [expr {[drt::pin_x 0] - $half}] [expr {[drt::get a_pads] - $half}] [expr {$s0 + $pad - $half}] \
+            [expr {[drt::get b_pads] + $half}] output
+        drt::name n [expr {($l1 + $l2) / 2.0}] $yup
+    }
 
     # inner nets, read by the benches
     set below [expr {$yp1 - $pad + 0.02}]
     set above [expr {$yp0 + $pad - 0.02}]
-    drt::name n [expr {($l1 + $l2) / 2.0}] $yup
     drt::name pa $l1 $above
     drt::name pab $l2 $above
     drt::name pb $r1 $above

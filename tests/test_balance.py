@@ -12,6 +12,7 @@ FIXTURES = ROOT / "tests" / "fixtures"
 C2 = FIXTURES / "extracted_drt__c2_1.spice"
 NOR2B = FIXTURES / "input_cap_drt__nor2b_1.spice"
 OR3B = FIXTURES / "extracted_drt__or3b_1.spice"
+NOR3B = FIXTURES / "extracted_drt__nor3b_1.spice"
 OR3DUMMY = FIXTURES / "extracted_drt__or3dummy_1.spice"
 
 
@@ -52,7 +53,8 @@ def refuses(subckt, exchange):
 
 # cells as drawn
 
-@pytest.mark.parametrize("path, name", [(C2, "drt__c2_1"), (NOR2B, "drt__nor2b_1"), (OR3B, "drt__or3b_1")])
+@pytest.mark.parametrize("path, name", [(C2, "drt__c2_1"), (NOR2B, "drt__nor2b_1"), (OR3B, "drt__or3b_1"),
+                                        (NOR3B, "drt__nor3b_1")])
 def test_drawn_cells_hold_their_exchanges(path, name):
     assert balance.broken_exchanges(read(path, name), balance.EXCHANGES[name]) == []
 

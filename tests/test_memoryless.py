@@ -43,7 +43,7 @@ def test_de_bruijn_refuses_empty_alphabet_or_order(symbols, order):
 
 
 @pytest.mark.parametrize("cell, count", [("drt__c2_1", 7), ("drt__nor2b_1", 3), ("drt__or3b_1", 4),
-                                         ("drt__or3dummy_1", 2)])
+                                         ("drt__or3dummy_1", 2), ("drt__nor3b_1", 4)])
 def test_settled_null_has_one_age_after_every_active_kind(cell, count):
     protocol = memoryless.PROTOCOLS[cell]
     assert len(set(protocol.kinds)) == count
@@ -55,7 +55,7 @@ def test_settled_null_has_one_age_after_every_active_kind(cell, count):
     assert numpy.all(last[active] < memoryless.SLOTS * memoryless.SLOT)
 
 
-@pytest.mark.parametrize("cell", ["drt__nor2b_1", "drt__or3b_1"])
+@pytest.mark.parametrize("cell", ["drt__nor2b_1", "drt__or3b_1", "drt__nor3b_1"])
 def test_inputs_of_an_or_are_never_high_together(cell):
     protocol = memoryless.PROTOCOLS[cell]
     inputs = cells.cell(cell).inputs
