@@ -283,6 +283,22 @@ Cells
      - 9
      - 15 (3 n-devices and the lattice of 12 p-devices of ``drt__or3b_1``)
      - A B C Y
+   * - ``drt__inv_1``
+     - 3
+     - 2
+     - A Y
+   * - ``drt__inv_2``
+     - 3
+     - 4 (each device folded into two fingers)
+     - A Y
+   * - ``drt__tiehi_1``
+     - 3
+     - 2
+     - HI
+   * - ``drt__tielo_1``
+     - 3
+     - 2
+     - LO
 
 In ``drt__c2_1`` three gate columns (A, Y and B) cross all four rows. The
 inverter's gate, left of them, crosses only the outer rows, and two short
@@ -387,4 +403,30 @@ inner rows), and a cut column gates the tie pair, with ``hi`` on its lower
 piece and ``lo`` on its upper one. The tie pair is cross-coupled: the
 p-device gated by ``lo`` holds ``hi`` at VDD, and the n-device gated by ``hi``
 holds ``lo`` at VSS, so no gate is tied to a rail directly.
+
+``drt__inv_1`` has one gate column between a supply slot on the left and an
+output slot on the right, in n0 and p0. A poly arm at the first pad row runs
+under the Y line to A's contact in the third site. ``drt__inv_2`` adds the n1
+and p1 rows under the same column, so that each device is two fingers stacked
+in the cell's height, with both sources of a type on one li1 line to their
+rail and all four drains on the Y line. A has three landings in both, and Y
+eight.
+
+The ties use the same two strips with the gate column cut between them. In
+``drt__tiehi_1`` the p-device, gated by ``lo``, drives HI from VDD, and the
+n-device, gated by HI, holds ``lo`` at VSS. Its gate contact sits licon.14
+above n0 on the HI line, and the p-device's contact sits licon.9 below p0,
+where the ``lo`` line comes up to it. ``drt__tielo_1`` is the same with the
+roles of the devices exchanged, so that LO comes through the n-device. No gate
+of either cell is joined to a rail.
+
+These three cells were aimed at 2 sites (0.92 um), which is the kit's area of
+``sky130_fd_sc_hd__inv_1`` on this template's height. A device with a contact
+at each end of its strip takes 0.68 um of diffusion (0.04 + 0.17 + 0.055 +
+0.15 + 0.055 + 0.17 + 0.04 um, with licon.5c met across the 0.42 um strip),
+and with 0.135 um kept from each side that is 0.95 um. A horizontal gate must
+pass a full-width source or drain (poly.7) to reach its contact, which takes
+0.985 um across, and contacts set above and below the channel take 1.425 um
+of the 1.395 um that diff/tap.9 leaves below the nwell. Each of the three is
+therefore 3 sites.
 
