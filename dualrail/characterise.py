@@ -89,11 +89,24 @@ def unate_events(pins, positive):
     return events
 
 
+def alone_states(pins):
+    """Every input low, then each input high alone; a cell without inputs has one state and no condition."""
+    def when(high):
+        return "&".join(pin if pin == high else f"!{pin}" for pin in pins) or None
+    return (State(when(None), ()),) + tuple(State(when(pin), ((pin, 1),)) for pin in pins)
+
+
+# tie cells have no input, so no event and no table
 EVENTS = {
     "drt__c2_1": c2_events("A", "B") + c2_events("B", "A"),
     "drt__nor2b_1": unate_events(("A", "B"), False),
     "drt__or3b_1": unate_events(("A", "B", "C"), True),
     "drt__or3dummy_1": unate_events(("A",), True),
+    "drt__nor3b_1": unate_events(("A", "B", "C"), False),
+    "drt__inv_1": unate_events(("A",), False),
+    "drt__inv_2": unate_events(("A",), False),
+    "drt__tiehi_1": (),
+    "drt__tielo_1": (),
 }
 
 STATES = {
@@ -105,10 +118,14 @@ STATES = {
         State("A&!B&Y", (("A", 1), ("B", 1), ("B", 0))),
         State("!A&B&Y", (("A", 1), ("B", 1), ("A", 0))),
     ),
-    "drt__nor2b_1": (State("!A&!B", ()), State("A&!B", (("A", 1),)), State("!A&B", (("B", 1),))),
-    "drt__or3b_1": (State("!A&!B&!C", ()), State("A&!B&!C", (("A", 1),)), State("!A&B&!C", (("B", 1),)),
-                    State("!A&!B&C", (("C", 1),))),
-    "drt__or3dummy_1": (State("!A", ()), State("A", (("A", 1),))),
+    "drt__nor2b_1": alone_states(("A", "B")),
+    "drt__or3b_1": alone_states(("A", "B", "C")),
+    "drt__or3dummy_1": alone_states(("A",)),
+    "drt__nor3b_1": alone_states(("A", "B", "C")),
+    "drt__inv_1": alone_states(("A",)),
+    "drt__inv_2": alone_states(("A",)),
+    "drt__tiehi_1": alone_states(()),
+    "drt__tielo_1": alone_states(()),
 }
 
 
@@ -239,11 +256,14 @@ def event_run(cell, event, slew, load, vdd, name):
 
 
 def state_run(cell, state, load, vdd, name):
-    level, edges, at = schedule(cell.inputs, state.setup, wait(load))
     if cell.function is not None:
         # an operating point, because an inner node cut off by devices in subthreshold takes milliseconds
+        level, _, _ = schedule(cell.inputs, state.setup, 0.0)
         levels = {pin: f"[ 0 {level[pin] * vdd:g} 1 {level[pin] * vdd:g} ]" for pin in cell.inputs}
         return Run(name, levels, load, 0.0, state=state, operating_point=True)
+    if load is None:
+        raise CharacteriseError(f"{cell.name}: a held state needs a load of the index")
+    level, edges, at = schedule(cell.inputs, state.setup, wait(load))
     stop = float(f"{at + HOLD:.6e}")
     return Run(name, {pin: pwl(edges[pin], vdd) for pin in cell.inputs}, load, stop, state=state,
                window=(stop - HOLD_WINDOW, stop), max_step=HOLD_STEP)
@@ -257,7 +277,7 @@ def runs(cell, slews, loads, vdd):
         for slew, load in points:
             planned.append(event_run(cell, event, slew, load, vdd, f"event{number}_{len(planned)}"))
     for number, state in enumerate(STATES[cell.name]):
-        planned.append(state_run(cell, state, loads[0], vdd, f"state{number}"))
+        planned.append(state_run(cell, state, loads[0] if loads else None, vdd, f"state{number}"))
     return planned
 
 
@@ -295,7 +315,8 @@ def deck(cell, corner, netlist_path, planned):
         for pin, vector in run.inputs.items():
             lines.append(f"alter @vinput_{pin.lower()}[pwl] = {vector}")
         for pin in cell.outputs:
-            lines.append(f"alter cload_{pin.lower()} c = {run.load:.6e}")
+            if run.load is not None:
+                lines.append(f"alter cload_{pin.lower()} c = {run.load:.6e}")
         if run.operating_point:
             power = f"-{vdd:g} * (i(vsupply) + i(vnwell))" + "".join(
                 f" - v({pin}) * i(vinput_{pin.lower()})" for pin in cell.inputs)
@@ -331,7 +352,12 @@ def measure_event(cell, run, data, vdd):
     if abs(output[-1] / vdd - final) > SETTLED:
         raise CharacteriseError(f"{cell.name} {run.name}: the output has not settled by the end "
                                 f"({output[-1]:.4g} V)")
-    if abs(output[numpy.searchsorted(time, start)] / vdd - (1 - final)) > SETTLED:
+    # The output is read at the last sample at or before the edge. ngspice's sample at the edge can lie a
+    # rounding error before the edge's time as computed here, and the next sample already carries the kick that
+    # a fast input couples through the gate-drain capacitance (1.3 % of VDD on drt__inv_2 with 0.5 fF, 1 ps
+    # into a 10 ps slew).
+    before = max(numpy.searchsorted(time, start, side="right") - 1, 0)
+    if abs(output[before] / vdd - (1 - final)) > SETTLED:
         raise CharacteriseError(f"{cell.name} {run.name}: the output is not at the other rail before the edge")
     result = {
         "delay": delay(time, source, output, vdd, event.rise, event.output, start),
@@ -354,6 +380,18 @@ def measure_state(cell, run, data, vdd):
     return integral(data[:, 0], power, start, stop) / (stop - start)
 
 
+def resolved(power, vdd, where):
+    """A state's power, zero where it lies inside the solver's current tolerance.
+
+    A tie cell holds every node at a rail and the models have no gate current, so its
+    operating point gives some 1e-17 W of either sign, which is no leakage.
+    """
+    floor = ABSTOL * vdd
+    if power < -floor:
+        raise CharacteriseError(f"{where}: the sources take {-power:.4g} W out of the cell")
+    return power if power > floor else 0.0
+
+
 def kit_index(kit_cell, corner):
     """The slew and load index of a kit cell's first delay table."""
     path = Path(str(KIT_LIBERTY).format(corner=corner))
@@ -372,6 +410,20 @@ def characterise(job):
     """One ngspice process computes every table of one cell at one corner."""
     name, corner, netlist_path, folder, index = job
     cell = cells.cell(name)
+    if name not in EVENTS or name not in STATES:
+        raise CharacteriseError(f"{name} has no events or states in dualrail/characterise.py")
+    timed = {event.pin for event in EVENTS[name] if event.output is not None}
+    untimed = [pin for pin in cell.inputs if pin not in timed]
+    if untimed:
+        raise CharacteriseError(f"{name}: no event moves the output from pin {untimed[0]}")
+
+    # a cell without inputs has no table, so it takes no index
+    if index is None:
+        if cell.inputs:
+            raise CharacteriseError(f"{name} has inputs but no index for its tables")
+        index = ([], [])
+    elif not cell.inputs:
+        raise CharacteriseError(f"{name} has no inputs, so an index would give empty tables")
     vdd = CORNERS[corner]["vdd"]
     slews, loads = index
     subckt = netlist.read(netlist_path, name)
@@ -391,11 +443,12 @@ def characterise(job):
         if run.operating_point:
             if run.name not in printed:
                 raise CharacteriseError(f"{name} at {corner}: ngspice printed no {run.name}")
-            leakage[run.state.when] = float(printed[run.name])
+            leakage[run.state.when] = resolved(float(printed[run.name]), vdd, f"{name} {run.name} at {corner}")
             continue
         data = spice.table(folder / f"{run.name}.txt", columns - 1)
         if run.state is not None:
-            leakage[run.state.when] = measure_state(cell, run, data, vdd)
+            leakage[run.state.when] = resolved(measure_state(cell, run, data, vdd), vdd,
+                                               f"{name} {run.name} at {corner}")
         else:
             events.setdefault(run.event, []).append((run.slew, run.load, measure_event(cell, run, data, vdd)))
     return {"cell": name, "corner": corner, "slews": slews, "loads": loads, "events": events,
@@ -425,6 +478,8 @@ def block(head, body):
 
 
 def table(kind, template, slews, loads, values):
+    if not len(slews) or (loads is not None and not len(loads)):
+        raise CharacteriseError(f"a {kind} table with an empty index")
     body = [f"index_1({row(slews)});"]
     if loads is not None:
         body.append(f"index_2({row(loads)});")
@@ -466,9 +521,13 @@ def cell_group(result, size):
     events = result["events"]
     body = [f"area : {figure(size)};"]
     leakage = result["leakage"]
+    if not leakage or (None in leakage and len(leakage) > 1):
+        raise CharacteriseError(f"{cell.name}: leakage needs either one state without a condition "
+                                "or a condition on every state")
     body.append(f"cell_leakage_power : {figure(sum(leakage.values()) / len(leakage) * 1e9)};")
     for when, value in leakage.items():
-        body.append(block("leakage_power ()", [f"value : {figure(value * 1e9)};", f'when : "{when}";']))
+        if when is not None:
+            body.append(block("leakage_power ()", [f"value : {figure(value * 1e9)};", f'when : "{when}";']))
     body += power_pins()
     if cell.function is None:
         body.append(STATETABLE)
@@ -531,8 +590,9 @@ def cell_group(result, size):
         power.append(block("internal_power ()", power_body + [f'related_pin : "{pin}";'] + condition))
         timing.append(block("timing ()", timing_body + condition))
     pin_body += power
-    pin_body += [f"max_capacitance : {figure(loads[-1])};", 'related_ground_pin : "VSS";',
-                 'related_power_pin : "VDD";']
+    if arcs:
+        pin_body.append(f"max_capacitance : {figure(loads[-1])};")
+    pin_body += ['related_ground_pin : "VSS";', 'related_power_pin : "VDD";']
     pin_body += timing
     body.append(block(f'pin ("{cell.outputs[0]}")', pin_body))
     return block(f'cell ("{cell.name}")', body)
@@ -607,12 +667,18 @@ def main(arguments=None):
         if corner not in CORNERS:
             raise CharacteriseError(f"no corner {corner}")
         for name in options.cells:
-            slews, loads = kit_index(cells.cell(name).kit, corner)
-            index = (slews[:options.points], loads[:options.points])
+            cell = cells.cell(name)
+            index = None
+            if cell.inputs:
+                if not cell.kit:
+                    raise CharacteriseError(f"{name} has inputs but no kit cell to take an index from")
+                slews, loads = kit_index(cell.kit, corner)
+                index = (slews[:options.points], loads[:options.points])
             netlist_path = Path(options.netlists) / f"{name}.spice"
             jobs.append((name, corner, netlist_path, Path(options.work) / corner / name, index))
 
-    with Pool(min(len(jobs), os.cpu_count() or 1)) as pool:
+    # one worker for each core that this process may run on, so that taskset bounds the pool
+    with Pool(min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
         results = pool.map(characterise, jobs, chunksize=1)
 
     out = Path(options.out)

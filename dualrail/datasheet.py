@@ -18,13 +18,28 @@ KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.li
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WRAP = 79
 
-# Every figure is read at index_1[2] and index_2[2] of the nearest kit cell's delay table at each corner.
-# The library's tables use the kit's index, so the point lies inside them, and the kit's figure there is a table entry.
+# Every figure is read at index_1[2] and index_2[2] of the delay table of the kit cell that it is set beside, at
+# each corner. The library's tables use the nearest kit cell's index, so the point lies inside them (a lookup
+# outside fails), and the kit's figure there is a table entry.
 POINT = (2, 2)
 KIT_PIN = "A"
 
 # kit cells in the comparison that are no cell's nearest
-REFERENCES = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+REFERENCES = ("sky130_fd_sc_hd__nand2_1",)
+
+
+@dataclass(frozen=True)
+class Also:
+    kits: tuple
+    reason: str
+
+
+# kit cells that the comparison sets beside a cell after its nearest, each at its own point
+ALSO = {
+    "drt__inv_2": Also(("sky130_fd_sc_hd__inv_1",),
+                       "whose devices are about as wide in total as its own (0.65 um n and 1.0 um p against "
+                       "0.84 um of each)"),
+}
 
 # largest difference in um2 between the area in the Liberty and the LEF, whose sizes are on a 1 nm grid
 AREA_TOLERANCE = 1e-4
@@ -99,6 +114,62 @@ DESCRIPTIONS = {
          ("VSS", "ground rail"),
          ("VPB", "body of the p-devices (n-well)"),
          ("VNB", "body of the n-devices (substrate)"))),
+    "drt__nor3b_1": Description(
+        "``drt__nor3b_1`` is a NOR3 that is balanced under every permutation of A, B and C. Its pull-up is the "
+        "p-lattice of ``drt__or3b_1``. Three devices gated by A, B and C lead from VDD to nodes of their own, six "
+        "devices join these nodes to the pair nodes pab, pbc and pca, and three devices join each pair node to Y "
+        "through the remaining input, 12 p-devices in all. Every path from VDD to Y passes a device of each "
+        "input. The pull-down is three devices in parallel. The inner nodes float only when two or more inputs "
+        "are 1, which the dual-rail protocol never presents.",
+        (("A", "NOR input, interchangeable with B and C"),
+         ("B", "NOR input, interchangeable with A and C"),
+         ("C", "NOR input, interchangeable with A and B"),
+         ("Y", "NOR of A, B and C"),
+         ("VDD", "power rail"),
+         ("VSS", "ground rail"),
+         ("VPB", "body of the p-devices (n-well)"),
+         ("VNB", "body of the n-devices (substrate)"))),
+    "drt__inv_1": Description(
+        "``drt__inv_1`` is an inverter of one n-device and one p-device, both of the least width. It has no "
+        "inner node, so the memoryless bench has no node to compare in it.",
+        (("A", "inverter input"),
+         ("Y", "inverse of A"),
+         ("VDD", "power rail"),
+         ("VSS", "ground rail"),
+         ("VPB", "body of the p-devices (n-well)"),
+         ("VNB", "body of the n-devices (substrate)"))),
+    "drt__inv_2": Description(
+        "``drt__inv_2`` is an inverter of twice the drive of ``drt__inv_1``. Each of its devices is folded into "
+        "two fingers that are stacked in the cell's height. It has no inner node, so the memoryless bench has no "
+        "node to compare in it.",
+        (("A", "inverter input"),
+         ("Y", "inverse of A"),
+         ("VDD", "power rail"),
+         ("VSS", "ground rail"),
+         ("VPB", "body of the p-devices (n-well)"),
+         ("VNB", "body of the n-devices (substrate)"))),
+    "drt__tiehi_1": Description(
+        "``drt__tiehi_1`` holds HI at VDD. HI is driven by a p-device whose gate, the inner node lo, is held at "
+        "VSS by an n-device gated by HI. The cell has a single state, in which lo rests at VSS, and no history, "
+        "so the memoryless bench has nothing to compare in it. Every junction of the cell is unbiased in that "
+        "state and the models have no gate current, so its leakage is zero within the simulator's current "
+        "tolerance.",
+        (("HI", "constant 1"),
+         ("VDD", "power rail"),
+         ("VSS", "ground rail"),
+         ("VPB", "body of the p-device (n-well)"),
+         ("VNB", "body of the n-device (substrate)"))),
+    "drt__tielo_1": Description(
+        "``drt__tielo_1`` holds LO at VSS. LO is driven by an n-device whose gate, the inner node hi, is held at "
+        "VDD by a p-device gated by LO. The cell has a single state, in which hi rests at VDD, and no history, "
+        "so the memoryless bench has nothing to compare in it. Every junction of the cell is unbiased in that "
+        "state and the models have no gate current, so its leakage is zero within the simulator's current "
+        "tolerance.",
+        (("LO", "constant 0"),
+         ("VDD", "power rail"),
+         ("VSS", "ground rail"),
+         ("VPB", "body of the p-device (n-well)"),
+         ("VNB", "body of the n-device (substrate)"))),
     "drt__or3dummy_1": Description(
         "``drt__or3dummy_1`` balances the y0 path of a slice against the y1 path. It contains exactly the network "
         "of ``drt__or3b_1``, but its inputs B and C are not ports. Each is driven by a copy of the C2 output "
@@ -141,8 +212,16 @@ class Corner:
 # inputs
 
 def nearest(cell):
-    """The nearest kit cell, none for a cell without logic."""
+    """The nearest kit cell, none for a cell without logic or without inputs."""
     return CELLS[cell].kit if cell in CELLS else None
+
+
+def beside(cell):
+    """Kit cells that the comparison sets beside a cell, its nearest first."""
+    kit = nearest(cell)
+    if not kit:
+        return ()
+    return (kit,) + (ALSO[cell].kits if cell in ALSO else ())
 
 
 def units(library, path):
@@ -280,8 +359,12 @@ def lookup_slew(table, slew):
     return values[0]
 
 
+def output_pins(cell):
+    return [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+
+
 def output_pin(cell):
-    outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+    outputs = output_pins(cell)
     if len(outputs) != 1:
         raise DatasheetError(f"{cell.name}: {len(outputs)} output pins, expected one")
     return outputs[0]
@@ -553,6 +636,28 @@ def timing_sections(cell, kit, corners, groups, run):
     return lines + paragraph(f"Run: {run}.")
 
 
+LEVELS = {"1": "VDD", "0": "VSS"}
+
+
+def level_section(cell, corners, groups, run):
+    """The rail that each output of a cell without inputs rests at, from its Liberty function."""
+    rows = []
+    for pin in output_pins(groups[corners[0].name]):
+        functions = {corner.name: groups[corner.name].one("pin", pin.name).attributes.get("function")
+                     for corner in corners}
+        found = set(functions.values())
+        if len(found) != 1:
+            raise DatasheetError(f"{cell}: output {pin.name} has the functions "
+                                 f"{listing([repr(function) for function in functions.values()])} at its corners")
+        function = found.pop()
+        if function not in LEVELS:
+            raise DatasheetError(f"{cell}: output {pin.name} has the function {function!r}, expected 1 or 0")
+        rows.append([pin.name, literal(function), LEVELS[function]])
+    lines = heading("Output level", "-")
+    lines += table(["pin", "function", "level"], rows)
+    return lines + paragraph(f"Run: {run}.")
+
+
 def leakage_section(corners, groups, run):
     states = {}
     means = {}
@@ -609,7 +714,9 @@ def page(cell, corners, values, run, root, liberty_paths):
     lines += size_section(cell, corners, groups, Path(root), run)
     if inputs:
         lines += capacitance_section(inputs, corners, groups, run)
-    if nearest(cell):
+    elif output_pins(first):
+        lines += level_section(cell, corners, groups, run)
+    if inputs and nearest(cell):
         lines += timing_sections(cell, nearest(cell), corners, groups, run)
     lines += leakage_section(corners, groups, run)
     lines += bench_section(cell, corners, values, run)
@@ -619,17 +726,24 @@ def page(cell, corners, values, run, root, liberty_paths):
 
 def comparison(cells, corners, run, liberty_paths):
     compared = [cell for cell in cells if nearest(cell)]
-    kits = list(dict.fromkeys(nearest(cell) for cell in compared))
+    kits = list(dict.fromkeys(kit for cell in compared for kit in beside(cell)))
     references = [kit for kit in REFERENCES if kit not in kits]
     notes = kit_notes([kit_cell(corners[0].kit_path, kit) for kit in kits + references])
 
     lines = [".. generated by dualrail.datasheet from the Liberty and the kit's own Liberty", ""]
     lines += heading("Comparison with sky130_fd_sc_hd", "=")
-    lines += paragraph(f"Each cell of the library is followed by its nearest cell of sky130_fd_sc_hd, whose "
-                       f"figures come from the kit's own Liberty at the same corner. Both are read at the same "
-                       f"point, the {ordinal(POINT[0])} slew and the {ordinal(POINT[1])} load of the kit cell's "
-                       f"index at that corner, on the arc from input {KIT_PIN}. Where a cell's rise and fall are "
-                       f"measured under different conditions, both are given, rise first. {notes}")
+    intro = (f"Each cell of the library is followed by its nearest cell of sky130_fd_sc_hd, whose figures come "
+             f"from the kit's own Liberty at the same corner. Both are read at the same point, the "
+             f"{ordinal(POINT[0])} slew and the {ordinal(POINT[1])} load of the kit cell's index at that corner, on "
+             f"the arc from input {KIT_PIN}. Where a cell's rise and fall are measured under different conditions, "
+             f"both are given, rise first.")
+    for cell in compared:
+        if cell in ALSO:
+            kits_also = ALSO[cell].kits
+            which = "that kit cell" if len(kits_also) == 1 else "each kit cell"
+            intro += (f" {literal(cell)} is also set beside {listing([literal(kit) for kit in kits_also])}, "
+                      f"{ALSO[cell].reason}, at the point of {which}.")
+    lines += paragraph(f"{intro} {notes}")
     sources = f"The figures of the library come from {listing([literal(path) for path in liberty_paths])}."
     if references:
         sources = (f"{listing([literal(kit) for kit in references])} {'are' if len(references) > 1 else 'is'} "
@@ -638,7 +752,8 @@ def comparison(cells, corners, run, liberty_paths):
 
     rows = []
     for cell in compared:
-        rows += compare_rows(cell, nearest(cell), corners)
+        for kit in beside(cell):
+            rows += compare_rows(cell, kit, corners)
     for kit in references:
         for corner in corners:
             group = kit_cell(corner.kit_path, kit)

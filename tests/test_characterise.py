@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import stat
@@ -12,6 +13,7 @@ from benches import ROOT
 from dualrail import characterise, liberty, netlist
 
 FIXTURES = ROOT / "tests" / "fixtures"
+CASES = ROOT / "tests" / "cases"
 TT = "tt_025C_1v80"
 NETLISTS = {
     "drt__c2_1": FIXTURES / "extracted_drt__c2_1.spice",
@@ -229,3 +231,133 @@ def test_output_that_moves_where_it_should_hold_is_refused(final, held):
     else:
         with pytest.raises(characterise.CharacteriseError, match="should hold"):
             characterise.measure_event(cell, run, data, 1.8)
+
+
+def test_sample_before_the_edge_is_not_the_one_after_it():
+    """A kick that a fast input couples onto the output after its edge is no unsettled output."""
+    event = characterise.Event("A", True, True, (), None)
+    cell, run, data = built_run("drt__or3dummy_1", event, 1.0)
+    # the edge a rounding error past a sample, as ngspice writes the time of a breakpoint
+    at = int(numpy.argmin(abs(data[:, 0] - run.edge)))
+    run = dataclasses.replace(run, edge=float(numpy.nextafter(data[at, 0], 1)))
+    data[at + 1, 2] = -0.05
+    assert characterise.measure_event(cell, run, data, 1.8)["delay"] > 0
+    data[at, 2] = 0.02
+    with pytest.raises(characterise.CharacteriseError, match="not at the other rail"):
+        characterise.measure_event(cell, run, data, 1.8)
+
+
+# added cells
+
+def test_states_of_each_input_alone():
+    assert characterise.alone_states(("A", "B", "C")) == (
+        characterise.State("!A&!B&!C", ()), characterise.State("A&!B&!C", (("A", 1),)),
+        characterise.State("!A&B&!C", (("B", 1),)), characterise.State("!A&!B&C", (("C", 1),)))
+    assert characterise.alone_states(()) == (characterise.State(None, ()),)
+
+
+@pytest.mark.parametrize("name, pins", [("drt__nor3b_1", "ABC"), ("drt__inv_1", "A"), ("drt__inv_2", "A")])
+def test_negative_unate_events(name, pins):
+    events = characterise.EVENTS[name]
+    assert [event.pin for event in events] == [pin for pin in pins for _ in range(2)]
+    for event in events:
+        assert event.output == (not event.rise)
+        others = [pin for pin in pins if pin != event.pin]
+        assert event.when == ("&".join(f"!{pin}" for pin in others) or None)
+    assert len(characterise.STATES[name]) == len(pins) + 1
+
+
+@pytest.mark.parametrize("name", ["drt__tiehi_1", "drt__tielo_1"])
+def test_ties_have_one_state_and_no_event(name):
+    assert characterise.EVENTS[name] == ()
+    assert characterise.STATES[name] == (characterise.State(None, ()),)
+
+
+@pytest.fixture(scope="module")
+def tie(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tie")
+    return characterise.characterise(("drt__tiehi_1", TT, CASES / "characterise_drt__tiehi_1.spice", folder, None))
+
+
+def test_tie_has_its_leakage_and_no_table(tie):
+    assert tie["events"] == {}
+    assert list(tie["leakage"]) == [None]
+    # every node rests at a rail and the models have no gate current
+    assert tie["leakage"][None] == 0.0
+    group = liberty.parse(f'library ("test") {{\n{characterise.cell_group(tie, 1.8768)}\n}}\n').one("cell")
+    assert group.name == "drt__tiehi_1"
+    assert float(group.get("cell_leakage_power")) == 0.0
+    assert group.all("leakage_power") == [] and group.all("statetable") == []
+    pin = group.one("pin", "HI")
+    assert pin.attributes == {"direction": "output", "function": "1", "related_ground_pin": "VSS",
+                              "related_power_pin": "VDD"}
+    assert pin.groups == []
+
+
+def test_tie_with_an_index_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no inputs"):
+        characterise.characterise(("drt__tiehi_1", TT, CASES / "characterise_drt__tiehi_1.spice", tmp_path,
+                                   ([0.01], [0.0005])))
+
+
+def test_cell_with_inputs_and_no_index_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no index"):
+        characterise.characterise(("drt__nor2b_1", TT, NETLISTS["drt__nor2b_1"], tmp_path, None))
+
+
+def test_cell_with_inputs_and_no_kit_fails_before_any_run(tmp_path, monkeypatch):
+    bare = dataclasses.replace(characterise.cells.CELLS["drt__nor2b_1"], kit=None)
+    monkeypatch.setitem(characterise.cells.CELLS, "drt__nor2b_1", bare)
+    with pytest.raises(characterise.CharacteriseError, match="no kit cell"):
+        characterise.main(["--cells", "drt__nor2b_1", "--work", str(tmp_path / "work"),
+                           "--out", str(tmp_path / "lib")])
+    assert not (tmp_path / "work").exists()
+
+
+def test_input_without_an_output_event_fails(tmp_path, monkeypatch):
+    events = tuple(event for event in characterise.EVENTS["drt__nor2b_1"] if event.pin != "B")
+    monkeypatch.setitem(characterise.EVENTS, "drt__nor2b_1", events)
+    with pytest.raises(characterise.CharacteriseError, match="from pin B"):
+        characterise.characterise(("drt__nor2b_1", TT, NETLISTS["drt__nor2b_1"], tmp_path, ([0.01], [0.0005])))
+
+
+def test_cell_without_events_fails(tmp_path, monkeypatch):
+    monkeypatch.delitem(characterise.EVENTS, "drt__inv_1")
+    with pytest.raises(characterise.CharacteriseError, match="no events or states"):
+        characterise.characterise(("drt__inv_1", TT, tmp_path / "none.spice", tmp_path, ([0.01], [0.0005])))
+
+
+@pytest.mark.parametrize("share, kept", [(0.99, False), (1.01, True)])
+def test_power_near_the_solver_tolerance(share, kept):
+    floor = characterise.ABSTOL * 1.8
+    assert characterise.resolved(share * floor, 1.8, "here") == (share * floor if kept else 0.0)
+    assert characterise.resolved(-0.99 * floor, 1.8, "here") == 0.0
+
+
+def test_power_delivered_into_the_sources_fails():
+    with pytest.raises(characterise.CharacteriseError, match="here: the sources take"):
+        characterise.resolved(-1.01 * characterise.ABSTOL * 1.8, 1.8, "here")
+
+
+def test_empty_index_writes_no_table():
+    with pytest.raises(characterise.CharacteriseError, match="empty index"):
+        characterise.table("cell_rise", "del_1_7_7", [], [0.0005], [])
+    with pytest.raises(characterise.CharacteriseError, match="empty index"):
+        characterise.table("cell_rise", "del_1_7_7", [0.01], [], [[]])
+    with pytest.raises(characterise.CharacteriseError, match="empty index"):
+        characterise.table("rise_power", "power_inputs_1", [], None, [])
+
+
+@pytest.mark.parametrize("leakage", [{}, {None: 1e-12, "A": 2e-12}, {"A": 2e-12, None: 1e-12}],
+                         ids=["none", "unconditioned first", "unconditioned second"])
+def test_leakage_states_that_do_not_fit_fail(leakage):
+    result = {"cell": "drt__tiehi_1", "corner": TT, "slews": [], "loads": [], "events": {}, "leakage": leakage}
+    with pytest.raises(characterise.CharacteriseError, match="leakage"):
+        characterise.cell_group(result, 1.8768)
+
+
+def test_inverter_without_events_writes_no_cell():
+    result = {"cell": "drt__inv_1", "corner": TT, "slews": [0.01], "loads": [0.0005], "events": {},
+              "leakage": {"!A": 1e-12, "A": 2e-12}}
+    with pytest.raises(characterise.CharacteriseError, match="no capacitance of pin A"):
+        characterise.cell_group(result, 5.6304)

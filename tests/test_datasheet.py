@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -119,7 +120,8 @@ def test_width_whole_and_just_past():
 def test_transistors_of_the_schematics():
     counts = {cell: datasheet.transistors(ROOT / "cells" / f"{cell}.cdl", cell) for cell in datasheet.DESCRIPTIONS}
     assert counts == {"drt__tap_1": 0, "drt__fill_1": 0, "drt__c2_1": 18, "drt__nor2b_1": 6, "drt__or3b_1": 17,
-                      "drt__or3dummy_1": 23}
+                      "drt__or3dummy_1": 23, "drt__nor3b_1": 15, "drt__inv_1": 2, "drt__inv_2": 4,
+                      "drt__tiehi_1": 2, "drt__tielo_1": 2}
     with pytest.raises(DatasheetError, match="SUBCKT drt__c2_1"):
         datasheet.transistors(ROOT / "cells" / "drt__nor2b_1.cdl", "drt__c2_1")
 
@@ -162,8 +164,10 @@ def test_pages(tmp_path):
     assert ".. image:: drt__nor2b_1.png" in pages["drt__nor2b_1.rst"]
     assert pages["drt__tap_1.rst"].count(run) == 2
     assert "Delay and energy" not in pages["drt__tap_1.rst"]
-    for kit in ("maj3_1", "nor2_1", "inv_1", "nand2_1"):
+    for kit in ("maj3_1", "nor2_1", "nand2_1"):
         assert f"``sky130_fd_sc_hd__{kit}``" in pages["compare.rst"]
+    # no inverter of the library is written, and the kit's inverter is no reference of its own
+    assert "inv_1" not in pages["compare.rst"]
     assert pages["compare.rst"].count(run) == 1
 
 
@@ -203,3 +207,111 @@ def test_undescribed_liberty_cell_fails(tmp_path):
     changed.write_text(LIBERTY[0].read_text().replace('cell ("drt__tap_1")', 'cell ("drt__spare_1")'))
     with pytest.raises(DatasheetError, match="no description of drt__spare_1"):
         write(tmp_path / "doc", liberty_paths=[changed, LIBERTY[1]], cells=["drt__nor2b_1"])
+
+
+# the added cells, whose test tables are planes in slew and load
+
+ADDED = ["drt__nor3b_1", "drt__inv_1", "drt__inv_2", "drt__tiehi_1", "drt__tielo_1"]
+ADDED_LIBERTY = [CASES / "added_cells_tt_025C_1v80.lib", CASES / "added_cells_ss_100C_1v60.lib"]
+# constant at tt, per ns of slew and ns per pF of the cell_rise planes; ss adds 70 % to the constant
+RISE = {"drt__nor3b_1": (0.040, 0.30, 20.0), "drt__inv_1": (0.025, 0.25, 14.0), "drt__inv_2": (0.022, 0.24, 7.5)}
+SCALE = {"tt_025C_1v80": 1.0, "ss_100C_1v60": 1.7}
+
+
+@pytest.fixture(scope="module")
+def added_root(tmp_path_factory):
+    """A project root whose lef/ holds the added cells' sizes, beside the real schematics."""
+    root = tmp_path_factory.mktemp("root")
+    shutil.copytree(CASES / "added_cells_lef", root / "lef")
+    (root / "cells").symlink_to(ROOT / "cells")
+    return root
+
+
+@pytest.fixture(scope="module")
+def added(added_root, tmp_path_factory):
+    written = write(tmp_path_factory.mktemp("doc"), liberty_paths=ADDED_LIBERTY, cells=ADDED, root=added_root)
+    return {path.name: path.read_text() for path in written}
+
+
+def table_rows(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[7:])
+    return rows
+
+
+def test_comparison_sets_each_added_cell_beside_its_kit_cells(added):
+    rows = table_rows(added["compare.rst"])[1:]
+    pairs = [(rows[index][0], rows[index + 1][0], rows[index][1]) for index in range(0, len(rows) - 2, 2)
+             if rows[index][0].startswith("``drt__")]
+    expected = []
+    for cell, kit in [("drt__nor3b_1", "nor2_1"), ("drt__inv_1", "inv_1"), ("drt__inv_2", "inv_2"),
+                      ("drt__inv_2", "inv_1")]:
+        expected += [(f"``{cell}``", f"``sky130_fd_sc_hd__{kit}``", corner) for corner in SCALE]
+    assert pairs == expected
+    assert "tiehi" not in added["compare.rst"] and "tielo" not in added["compare.rst"]
+    assert "``drt__inv_2`` is also set beside ``sky130_fd_sc_hd__inv_1``" in " ".join(added["compare.rst"].split())
+
+
+@pytest.mark.parametrize("cell, kit", [("drt__nor3b_1", "nor2_1"), ("drt__inv_1", "inv_1"), ("drt__inv_2", "inv_2"),
+                                       ("drt__inv_2", "inv_1")])
+@pytest.mark.parametrize("corner", list(SCALE))
+def test_added_cell_at_the_point_of_each_kit_cell(added, cell, kit, corner):
+    path = Path(PDK) / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+    at = datasheet.point(datasheet.kit_cell(path, f"sky130_fd_sc_hd__{kit}"))
+    constant, per_slew, per_load = RISE[cell]
+    rise = constant * SCALE[corner] + per_slew * at.slew + per_load * at.load
+    # each edge's energy is 2 fJ plus 1 fJ for each unit of scale, 10 fJ per ns of slew and 50 fJ per pF
+    energy = 2 * (0.002 + 0.001 * SCALE[corner] + 0.01 * at.slew + 0.05 * at.load)
+    rows = table_rows(added["compare.rst"])
+    found = [row for row, kit_row in zip(rows, rows[1:]) if row[0] == f"``{cell}``" and row[1] == corner
+             and kit_row[0] == f"``sky130_fd_sc_hd__{kit}``"]
+    assert len(found) == 1
+    row = found[0]
+    assert (row[3], row[4]) == (f"{at.slew * 1e3:.1f}", f"{at.load * 1e3:.2f}")
+    assert row[5] == f"{(9 if cell == 'drt__nor3b_1' else 3) * 0.46 * 4.08:.3f}"
+    assert row[6] == f"{rise * 1e3:.1f}"
+    assert row[8] == f"{energy * 1e3:.2f}"
+
+
+@pytest.mark.parametrize("cell, pin, level", [("drt__tiehi_1", "HI", "VDD"), ("drt__tielo_1", "LO", "VSS")])
+def test_tie_page_gives_level_and_leakage_only(added, cell, pin, level):
+    text = added[f"{cell}.rst"]
+    for missing in ("Delay and energy", "Nearest kit cell", "Input capacitance"):
+        assert missing not in text
+    sections = text.split("\nOutput level\n")[1].split("\nLeakage\n")
+    assert table_rows(sections[0]) == [["pin", "function", "level"], [pin, f"``{'1' if level == 'VDD' else '0'}``",
+                                                                       level]]
+    leakage = {"drt__tiehi_1": 0.0012, "drt__tielo_1": 0.0015}[cell]
+    assert table_rows(sections[1].split("\nOwn benches\n")[0]) == [
+        ["state", "tt_025C_1v80 (nW)", "ss_100C_1v60 (nW)"],
+        ["any state", f"{leakage:#.3g}", f"{leakage * 1.7:#.3g}"]]
+    assert "no history" in " ".join(text.split())
+
+
+def test_inner_nodes_are_stated(added):
+    for cell in ("drt__inv_1", "drt__inv_2"):
+        assert "It has no inner node" in " ".join(added[f"{cell}.rst"].split())
+    nor3b = " ".join(added["drt__nor3b_1.rst"].split())
+    assert "12 p-devices" in nor3b and "two or more inputs are 1" in nor3b
+    assert "Delay and energy" in nor3b and "``sky130_fd_sc_hd__nor2_1``" in nor3b
+
+
+@pytest.mark.parametrize("functions, message", [
+    (("A", "A"), "has the function 'A', expected 1 or 0"),
+    (("1", "0"), "has the functions '1' and '0' at its corners"),
+    (("0", "1"), "has the functions '0' and '1' at its corners"),
+])
+def test_tie_output_that_is_no_constant_fails(tmp_path, added_root, functions, message):
+    changed = []
+    for path, function in zip(ADDED_LIBERTY, functions):
+        text = path.read_text()
+        tie = text.index('cell ("drt__tiehi_1")')
+        changed.append(tmp_path / path.name)
+        changed[-1].write_text(text[:tie] + text[tie:].replace('function : "1";', f'function : "{function}";', 1))
+    with pytest.raises(DatasheetError, match=f"drt__tiehi_1: output HI {message}"):
+        write(tmp_path / "doc", liberty_paths=changed, cells=["drt__tiehi_1"], root=added_root)
+    assert not (tmp_path / "doc").exists()

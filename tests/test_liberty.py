@@ -1,9 +1,15 @@
 import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from dualrail import liberty
+from benches import ROOT
+from dualrail import characterise, liberty
+
+CASES = ROOT / "tests" / "cases"
 
 TEXT = '''/* a comment */
 library ("test") {
@@ -78,3 +84,73 @@ def test_one_cell_of_the_kit_is_cut_out():
     assert library.get("time_unit") == "1ns"
     with pytest.raises(liberty.LibertyError, match="no cell"):
         liberty.cell_text(path, "sky130_fd_sc_hd__nokit_1")
+
+
+# libraries as characterise.py writes them, read by the tools of signoff's liberty check
+
+TIES = {"drt__tiehi_1": ("HI", "1", 2.5e-12), "drt__tielo_1": ("LO", "0", 0.0)}
+
+
+def tie_library(folder):
+    lefs = folder / "lef"
+    lefs.mkdir()
+    for cell in characterise.PHYSICAL:
+        shutil.copy(ROOT / "lef" / f"{cell}.lef", lefs)
+    for cell in TIES:
+        shutil.copy(CASES / "added_cells_lef" / f"{cell}.lef", lefs)
+    results = [{"cell": cell, "corner": "tt_025C_1v80", "slews": [], "loads": [], "events": {},
+                "leakage": {None: leakage}} for cell, (_, _, leakage) in TIES.items()]
+    path = folder / "drt__tt_025C_1v80.lib"
+    path.write_text(characterise.library("tt_025C_1v80", results, lefs))
+    return path
+
+
+def opensta(path, folder):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def yosys(path):
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_tie_library_is_read_back(tmp_path):
+    library = liberty.read(tie_library(tmp_path))
+    assert [cell.name for cell in library.all("cell")] == ["drt__fill_1", "drt__tap_1", *TIES]
+    for name, (pin, function, leakage) in TIES.items():
+        cell = library.one("cell", name)
+        assert float(cell.get("area")) == pytest.approx(3 * 0.46 * 4.08)
+        assert float(cell.get("cell_leakage_power")) == pytest.approx(leakage * 1e9)
+        assert cell.all("leakage_power") == []
+        output = cell.one("pin", pin)
+        assert output.get("direction") == "output" and output.get("function") == function
+        assert output.groups == [] and "max_capacitance" not in output.attributes
+
+
+@pytest.mark.parametrize("case", ["ties", "added_cells_tt_025C_1v80.lib", "added_cells_ss_100C_1v60.lib"])
+def test_opensta_and_yosys_read_without_warning(tmp_path, case):
+    path = tie_library(tmp_path) if case == "ties" else CASES / case
+    status, output = opensta(path, tmp_path)
+    assert status == 0 and "warning" not in output.lower(), output
+    assert re.search(r"^cells [1-9]", output, re.MULTILINE), output
+    status, output = yosys(path)
+    assert status == 0 and "warning" not in output.lower(), output
+
+
+def test_tie_with_an_arc_draws_a_warning(tmp_path):
+    path = tie_library(tmp_path)
+    text = path.read_text()
+    arc = 'function : "1";\n            timing () {\n                related_pin : "A";\n            }'
+    path.write_text(text.replace('function : "1";', arc, 1))
+    status, output = opensta(path, tmp_path)
+    assert "Warning" in output and "port A not found" in output
+
+
+def test_garbled_library_fails_in_yosys(tmp_path):
+    path = tie_library(tmp_path)
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    assert yosys(path)[0] != 0

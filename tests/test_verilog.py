@@ -311,3 +311,96 @@ def test_the_slowest_of_two_groups_is_taken(tmp_path, slower_first):
     verilog.write(path, tmp_path / "out")
     found = specify(tmp_path / "out" / "drt__nor2b_1.v")
     assert found[("drt__nor2b_1", "A", "Y")][1] == pytest.approx(1.1415)
+
+
+# the added cells, whose test tables are planes in slew and load
+
+ADDED = ROOT / "tests" / "cases" / "added_cells_tt_025C_1v80.lib"
+
+# constant, per ns of slew and ns per pF of each edge's plane, read at the third slew 0.2 ns and load 0.012 pF;
+# pins B and C add 1 ps and 2 ps
+PLANES = {
+    "drt__nor3b_1": ((0.040, 0.30, 20.0), (0.020, 0.20, 8.0)),
+    "drt__inv_1": ((0.025, 0.25, 14.0), (0.015, 0.15, 7.0)),
+    "drt__inv_2": ((0.022, 0.24, 7.5), (0.014, 0.14, 3.8)),
+}
+ADDED_TRUTH = {
+    "drt__nor3b_1": (("A", "B", "C"), ("Y",), lambda a, b, c: [int(not (a or b or c))]),
+    "drt__inv_1": (("A",), ("Y",), lambda a: [1 - a]),
+    "drt__inv_2": (("A",), ("Y",), lambda a: [1 - a]),
+    "drt__tiehi_1": ((), ("HI",), lambda: [1]),
+    "drt__tielo_1": ((), ("LO",), lambda: [0]),
+}
+
+
+@pytest.fixture(scope="module")
+def added_models(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("added")
+    verilog.write(ADDED, folder)
+    return folder
+
+
+def test_added_cells_paths_are_the_planes_at_the_point(added_models):
+    expected = {}
+    for cell, edges in PLANES.items():
+        pins = ("A", "B", "C") if cell == "drt__nor3b_1" else ("A",)
+        for offset, pin in enumerate(pins):
+            rise, fall = (constant + per_slew * 0.2 + per_load * 0.012 + offset * 0.001
+                          for constant, per_slew, per_load in edges)
+            expected[(cell, pin, "Y")] = ("-=>", pytest.approx(rise, abs=1e-9), pytest.approx(fall, abs=1e-9))
+    found = {}
+    for path in files(added_models):
+        found |= specify(Path(path))
+    assert found == expected
+
+
+@pytest.mark.parametrize("cell, level", [("drt__tiehi_1", "1"), ("drt__tielo_1", "0")])
+def test_ties_drive_a_constant_and_have_no_specify(added_models, cell, level):
+    text = (added_models / f"{cell}.v").read_text()
+    assert "specify" not in text and "input  A" not in text
+    assert re.search(rf"^    buf \w+ \((HI|LO), 1'b{level}\);$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("cell", sorted(ADDED_TRUTH))
+def test_added_cells_truth_table(added_models, tmp_path, cell):
+    inputs, outputs, function = ADDED_TRUTH[cell]
+    ports = ", ".join(f".{pin}({pin})" for pin in inputs + outputs)
+    declared = f"    reg {', '.join(inputs)};\n" if inputs else ""
+    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+    body = "\n".join(f"        {''.join(f'{pin} = {level}; ' for pin, level in zip(inputs, vector))}"
+                     f"#1 $display(\"out %b\", {{{', '.join(outputs)}}});" for vector in vectors)
+    bench = f"""`timescale 1ns / 1ps
+module bench;
+{declared}    wire {', '.join(outputs)};
+    {cell} dut ({ports});
+    initial begin
+{body}
+        $finish;
+    end
+endmodule
+"""
+    expected = ["".join(map(str, function(*vector))) for vector in vectors]
+    assert simulate(tmp_path, added_models, bench) == expected
+
+
+@pytest.mark.parametrize("flags", [[], [POWER]], ids=["signal pins", "power pins"])
+def test_added_models_compile_without_warning(added_models, tmp_path, flags):
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-gspecify", *flags, "-o", str(tmp_path / "all.vvp"),
+                               *files(added_models)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    assert "warning" not in compiled.stderr.lower(), compiled.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    ('function : "1";\n            timing () {\n                related_pin : "A";\n            }',
+     "related_pin A is not an input pin"),
+    ('function : "A";', "names A, which is not a pin of the cell"),
+], ids=["arc from no input", "function of no input"])
+def test_tie_with_a_phantom_input_fails(tmp_path, change, message):
+    text = ADDED.read_text()
+    tie = text.index('cell ("drt__tiehi_1")')
+    path = tmp_path / ADDED.name
+    path.write_text(text[:tie] + text[tie:].replace('function : "1";', change, 1))
+    with pytest.raises(LibertyError, match=f"cell drt__tiehi_1 pin HI.*{message}"):
+        verilog.write(path, tmp_path / "out")
+    assert not files(tmp_path / "out")

@@ -1,0 +1,3 @@
+MACRO drt__inv_2
+  SIZE 1.380 BY 4.080 ;
+END drt__inv_2
