@@ -6,7 +6,7 @@ Flow
 Magic writes the cell's ``.mag``, GDS and LEF into ``build/``. ``make lef``
 copies the built LEFs into ``lef/``, where they are committed, and the rebuilt
 check of the sign-off compares the two. ``make`` also runs ``signoff extract`` on
-the four logic cells, characterises them at both corners from those netlists
+the nine logic cells, characterises them at both corners from those netlists
 and writes the Liberty and Verilog views (``doc/characterisation.rst``). The
 netlists of ``drt__or3b_1`` and ``drt__c2_1`` are also the reference of the
 balance bench of ``drt__or3dummy_1``. ``make test`` runs pytest and then
@@ -27,7 +27,11 @@ every row cell as it is now drawn. ``flow/block.v`` is a flat netlist of four
 secured NAND slices, each of four ``drt__c2_1``, one ``drt__or3b_1`` and one
 ``drt__or3dummy_1`` wired as the Protocol table of the architecture gives,
 and for each bit a ``drt__nor2b_1`` on y0 and y1 whose output is 1 while the
-bit is NULL. ``python -m dualrail.block`` refuses the netlist before OpenROAD
+bit is NULL. The cells that no slice uses are placed once each. A
+``drt__nor3b_1`` takes slice 0's three C-elements of y1, which never fire
+together, and a ``drt__inv_2`` drives its inverse out. A ``drt__inv_1`` drives
+slice 1's VALID out, and ``drt__tiehi_1`` and ``drt__tielo_1`` drive two
+outputs. ``python -m dualrail.block`` refuses the netlist before OpenROAD
 runs when a row cell of ``signoff/dualrail.toml`` is neither instantiated nor
 inserted by the flow, when an instance's pins differ from its LEF, or when a
 net has no driver, two drivers or no load.

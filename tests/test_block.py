@@ -11,13 +11,19 @@ CONFIG = ROOT / "signoff" / "dualrail.toml"
 LEF = ROOT / "lef"
 CASES = ROOT / "tests" / "cases"
 
-# next level of each cell's Y from its input levels and its present Y
+# next level of each cell's output from its input levels and its present output
 LOGIC = {
     "drt__c2_1": lambda pins, held: 1 if pins["A"] and pins["B"] else held if pins["A"] or pins["B"] else 0,
     "drt__or3b_1": lambda pins, held: int(pins["A"] or pins["B"] or pins["C"]),
     "drt__or3dummy_1": lambda pins, held: pins["A"],
     "drt__nor2b_1": lambda pins, held: int(not (pins["A"] or pins["B"])),
+    "drt__nor3b_1": lambda pins, held: int(not (pins["A"] or pins["B"] or pins["C"])),
+    "drt__inv_1": lambda pins, held: int(not pins["A"]),
+    "drt__inv_2": lambda pins, held: int(not pins["A"]),
+    "drt__tiehi_1": lambda pins, held: 1,
+    "drt__tielo_1": lambda pins, held: 0,
 }
+OUTPUTS = ("Y", "HI", "LO")
 
 NULL = {"y0": 0, "y1": 0, "empty": 1}
 
@@ -39,8 +45,8 @@ def settle(network, levels):
     for _ in range(len(network.instances) + 1):
         changed = False
         for instance in network.instances:
-            inputs = {pin: levels[bit] for pin, bit in instance.pins.items() if pin != "Y"}
-            output = instance.pins["Y"]
+            inputs = {pin: levels[bit] for pin, bit in instance.pins.items() if pin not in OUTPUTS}
+            output = next(bit for pin, bit in instance.pins.items() if pin in OUTPUTS)
             level = LOGIC[instance.master](inputs, levels[output])
             changed = changed or level != levels[output]
             levels[output] = level
@@ -61,6 +67,11 @@ def wrong_outputs(network):
             for port, level in wanted(i).items():
                 if levels[f"{port}[{i}]"] != level:
                     errors.append(f"{where}: {port}[{i}] = {levels[f'{port}[{i}]']}, not {level}")
+        # the single outputs of the cells that no slice uses
+        single = {"valid": 1 - levels["empty[1]"], "fired": levels["y1[0]"], "one": 1, "zero": 0}
+        for port, level in single.items():
+            if levels[port] != level:
+                errors.append(f"{where}: {port} = {levels[port]}, not {level}")
 
     null = settle(network, {bit: 0 for net in nets for bit in net.bits()})
     compare(null, lambda i: NULL, "NULL")
@@ -88,7 +99,7 @@ def test_main_passes(monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     assert block.main([]) == 0
     assert capsys.readouterr().out == (
-        "flow/block.v: 28 instances of 4 cells, every row cell placed by the netlist or the flow\n")
+        "flow/block.v: 33 instances of 9 cells, every row cell placed by the netlist or the flow\n")
 
 
 def test_main_fails_on_garbled_netlist(capsys):
@@ -107,12 +118,12 @@ def test_missing_cell_is_named(tmp_path):
 
 
 def test_extra_row_cell_is_required():
-    assert block.check(BLOCK, CASES / "block_inv_row.toml", LEF) == ["drt__inv_1: row cell with no instance"]
+    assert block.check(BLOCK, CASES / "block_spare_row.toml", LEF) == ["drt__spare_1: row cell with no instance"]
 
 
 def test_cell_off_the_rows_is_not_required():
-    assert "drt__inv_1" not in block.row_cells(CASES / "block_inv_off.toml")
-    assert block.check(BLOCK, CASES / "block_inv_off.toml", LEF) == []
+    assert "drt__spare_1" not in block.row_cells(CASES / "block_spare_off.toml")
+    assert block.check(BLOCK, CASES / "block_spare_off.toml", LEF) == []
 
 
 @pytest.mark.parametrize("name", ["block_garbled.toml", "block_absent.toml"])
@@ -149,7 +160,7 @@ WIRING = {
     "two_drivers": ([(".B(b1[0]), .Y(c01[0])", ".B(b1[0]), .Y(c00[0])")],
                     "c00[0]: 2 drivers, s0_c00.Y, s0_c01.Y"),
     "undriven": ([("wire [3:0] c00, c01, c10, c11;", "wire [3:0] c00, c01, c10, c11;\n  wire loose;"),
-                  (".A(c00[0]), .B(c01[0])", ".A(c00[0]), .B(loose)")],
+                  ("s0_or (.A(c00[0]), .B(c01[0])", "s0_or (.A(c00[0]), .B(loose)")],
                  "loose: no driver"),
     "pin_missing": ([("s0_dummy (.A(c11[0]), .Y(y0[0]))", "s0_dummy (.Y(y0[0]))")],
                     "s0_dummy: pin A of drt__or3dummy_1 is not connected"),

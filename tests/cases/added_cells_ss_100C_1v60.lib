@@ -1,4 +1,4 @@
-/* characterise.py's format cut to 3 x 3 tables, with made-up figures that are planes in slew and load */
+/* written by tests/cases/make_added_cells.py: characterise.py's format cut to 3 x 3 tables, with made-up figures that are planes in slew and load */
 library ("drt__ss_100C_1v60") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,4 +1,4 @@
-/* characterise.py's format cut to 3 x 3 tables, with made-up figures that are planes in slew and load */
+/* written by tests/cases/make_added_cells.py: characterise.py's format cut to 3 x 3 tables, with made-up figures that are planes in slew and load */
 library ("drt__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,2 +1,0 @@
-[library]
-cells = ["drt__tap_1", "drt__fill_1", "drt__c2_1", "drt__nor2b_1", "drt__or3b_1", "drt__or3dummy_1", "drt__inv_1"]
