@@ -240,14 +240,18 @@ than the cell draws.
 
 No node of a NOR rises in its evaluation phase, so the supply gives only
 crowbar and coupling charge there. In NOR2B the couplings return slightly more
-than the supply draws, and the mean is below zero (-0.26 fC for A and -0.45 fC
-for B at tt). In NOR3B the mean is about 2.2 fC, against 24 fC in the return
-phase. For these two cells the differences of the evaluation phase are
-therefore taken over the mean of the return phase, in which the same cycle
-charges the output and the lattice, and ``OVER`` in ``dualrail/charge.py``
-names them. Every other phase is taken over its own mean, and a mean that is
-not positive fails. Over its own mean, NOR3B's evaluation phase would spread
-14.6 % at tt, from a difference of 0.32 fC between B and A.
+than the supply draws, so the mean of that phase is below zero, a spread over
+it has no meaning, and the bench exits with status 1 after printing the
+charges. In NOR3B the mean is about 2.2 fC, against 24 fC in the return phase,
+and B's lattice couplings cost 0.32 fC more than A's, so the evaluation phase
+spreads 14.7 % at tt. ``charge_nor2b`` and ``charge_nor3b`` stay open for
+these reasons (figures in ``signoff/pending``).
+
+Each phase is taken over its own mean. Dividing a NOR's evaluation
+differences by its return phase's mean instead was tried and withdrawn
+(finding 46 of the design review): it raises the allowance of the named cells
+about elevenfold, and it depends on the load that the bench hangs on the
+output.
 
 With one input high, OR3B's three lattice nodes on that input's side are pulled
 towards ``n`` through p-devices and settle as 1/t to a degraded level. Their
@@ -302,10 +306,8 @@ the failing inputs, they include the following cases.
   passes, in either phase, whichever input is largest or least, and the worse
   phase is taken in either order. A missing, garbled or port-less netlist, a
   missing or wrong C2 load, a tail just past the guard and a phase whose mean
-  is not positive each fail. A NOR's evaluation phase taken over the return
-  phase's mean is held to the same limits, with a mean below zero in the
-  evaluation phase taken as it is, and NOR2B's printed spread is checked
-  against its printed charges. C2 prints its charges with no spread.
+  is not positive each fail. NOR2B is refused with its charges printed, and
+  C2 prints its charges with no spread.
 * A copy of the extracted OR3B with 0.3 fF added from C to ``pa``
   (``tests/cases/charge_or3b_c_pa.spice``, written by ``planted()`` in the
   test from ``tests/fixtures/charge_drt__or3b_1.spice``) must fail

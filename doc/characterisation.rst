@@ -37,8 +37,9 @@ Set-up
 Each cell is characterised at each corner by one ngspice process, because
 loading the model set takes about 8 s. The process runs every transient of
 the cell through a ``.control`` loop that changes the input waveforms and the
-load with ``alter``. A pool with one worker for each core runs the eight
-processes, and each ngspice process runs on one thread with the seed fixed at
+load with ``alter``. A pool with one worker for each core that the process
+may run on (so that ``taskset`` bounds it) runs the 18 processes of nine cells
+at two corners, and each ngspice process runs on one thread with the seed fixed at
 1. Every transient has a fixed stop time and a largest step of 10 ps, and
 ngspice stops with an error when its step falls below its least, so no run
 is bounded by a wall-clock time.
@@ -47,8 +48,8 @@ Arcs and states
 ---------------
 
 Arcs are measured only in the input states that the dual-rail protocol
-presents, and the Liberty ``when`` conditions name them. NOR2B and OR3B never
-see two inputs high, because the C-elements that drive them never fire
+presents, and the Liberty ``when`` conditions name them. NOR2B, NOR3B and OR3B
+never see two inputs high, because the C-elements that drive them never fire
 together, and ``signoff`` is given the same allowed set with ``legal``.
 
 .. list-table::
@@ -71,6 +72,15 @@ together, and ``signoff`` is given the same allowed set with ``legal``.
    * - ``drt__or3dummy_1``
      - both edges of A
      - A low, A high
+   * - ``drt__nor3b_1``
+     - both edges of each input with the other two low
+     - no input high, and each input high alone
+   * - ``drt__inv_1``, ``drt__inv_2``
+     - both edges of A
+     - A low, A high
+   * - ``drt__tiehi_1``, ``drt__tielo_1``
+     - none
+     - the cell's one state
 
 Before its measured edge, every transient drives the set-up edges that bring
 the cell into the arc's state, each followed by a wait of 2 ns plus 150 ns
@@ -124,7 +134,13 @@ pJ and leakage in nW, with the kit's templates ``del_1_7_7``,
 ``statetable`` whose internal node ``IQ`` drives Y, and each of its arcs has
 only the edge that its condition allows: rise from A when B is high, fall
 from A when B is low. ``drt__tap_1`` and ``drt__fill_1`` are in the Liberty
-with their area and supply pins only, marked ``dont_use``.
+with their area and supply pins only, marked ``dont_use``. The ties have no
+input, so they take no index and have no table. Their output pin has only its
+function (``1`` or ``0``) and its supply pins, and the cell has
+``cell_leakage_power`` alone, as the kit's ``conb_1`` has. Every junction of a
+tie is unbiased in its one state and the models have no gate current, so the
+operating point gives about 1e-17 W of either sign, and a state power within
+1e-15 A times VDD is written as 0.
 
 The Verilog models are gate-level, with ``USE_POWER_PINS`` around the supply
 ports as in the kit. C2 is a user primitive, ``drt__c2_udp``, that sets,
@@ -155,7 +171,9 @@ Magic's own extraction of the same GDS joins them, so those rows stand open
 with a reason that starts with 'tool:', and ``tests/test_ties.py`` extracts
 the GDS with Magic and checks both ties instead. The filler has neither logic
 nor a bench, and its ``[[cell]]`` entry gives that reason, so the sign-off
-notes it as having no output to simulate.
+notes it as having no output to simulate. The logic check judges the ties'
+constant outputs from their Liberty function and Verilog, so they need no bench
+of their own, and ``arcs`` has no arc of theirs to simulate.
 
 Tests
 -----

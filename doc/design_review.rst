@@ -21,8 +21,9 @@ and the balance bench were built, and findings 32 and 33 while the cells were
 characterised. Findings 34 to 38 are those of the design review's section
 Review of the slice plan (its findings 16 to 20), whose figures come from that
 review's stand-ins. Findings 39 to 42 came up while the charge bench was built
-and OR3B was redrawn, and findings 43 and later while NOR3B, the inverters and
-the ties were built.
+and OR3B was redrawn, and findings 43 to 46 while NOR3B, the inverters and
+the ties were built. Finding 46 came from a review of a change to the charge
+bench by a reviewer who read only the requirements and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -444,15 +445,12 @@ the ties were built.
        and -0.45 fC for B at tt on the committed cell, and a spread over a
        mean below zero has no meaning.
      - low
-     - No node of a NOR rises in its evaluation phase, so that phase's
-       differences are taken over the mean of the return phase, which the
-       same cycle's switching charges (``OVER`` in ``dualrail/charge.py``,
-       for NOR2B and NOR3B). Every other phase keeps its own mean. NOR2B then
-       spreads 0.97 % at tt (``signoff sim`` of commit 805b822), and
-       ``charge_nor2b`` is judged like the other rows.
-     - ``tests/test_charge.py``, with a borrowed mean just past and just under
-       the limit, negative evaluation charges in either order, a return mean
-       that is not positive, and the bench on the extracted NOR2B.
+     - None in the project. The bench exits with status 1 after printing the
+       charges, and ``charge_nor2b`` stays open. The return phase spread
+       0.73 % on the same run. A denominator taken from the return phase was
+       tried and withdrawn (finding 46).
+     - ``tests/test_charge.py``, which runs the bench on the extracted NOR2B
+       and expects the refusal with the charges printed.
    * - 40
      - The redrawn OR3B still spreads 1.44 % at tt (CI run of commit
        4a21a84) and 1.32 % at ss (``signoff sim`` of the same commit), against
@@ -502,14 +500,19 @@ the ties were built.
      - ``tests/test_lattice.py``, with a lattice of two chains as the case
        where such rows exist.
    * - 44
-     - NOR3B's evaluation phase draws about 2.2 fC of crowbar charge, and B
-       draws 0.32 fC more than A at tt (``signoff sim`` of commit 805b822).
-       Over that phase's own mean the spread would be 14.7 %.
-     - low
-     - The difference is of the size of OR3B's (0.27 fC in its evaluation
-       phase), and it is taken over the return phase's mean (finding 39),
-       which gives 1.34 % at tt.
-     - ``charge_nor3b``.
+     - NOR3B's evaluation phase draws only about 2.2 fC of crowbar and
+       coupling charge, and B draws 0.32 fC more than A (2.06, 2.38 and
+       2.11 fC for A, B and C at tt, ``signoff sim`` of commit 805b822), so
+       the phase spreads 14.7 %. The return phase spreads 0.84 %. Removing
+       each extracted coupling in turn shows that the lattice couplings
+       ``pa`` to ``pab`` (0.106 fF) and ``pbc`` to ``pc`` (0.105 fF) cost B
+       alone about 0.115 fC each, and that B's gate coupling to the supply is
+       0.034 fF below A's. Adding 0.29 fF from ``pca`` to VDD and 0.05 fF from
+       ``pab`` to VDD in the netlist brought the phase to 0.40 %.
+     - high
+     - None yet. The OR3B drawing has no room for those couplings, so NOR3B
+       needs wiring of its own, and ``charge_nor3b`` stays open.
+     - ``charge_nor3b``, open in ``signoff/pending``.
    * - 45
      - ``drt__inv_1``, ``drt__tiehi_1`` and ``drt__tielo_1`` were aimed at 2
        sites, the kit's ``inv_1`` area on this template. A strip with a
@@ -521,3 +524,16 @@ the ties were built.
      - None. The three cells are 3 sites (5.630 um2), as wide as the kit's
        ``inv_1`` and 1.5 times its area. ``drt__inv_2`` is 3 sites as aimed.
      - The sizes in the LEFs, which the lef check compares with the layout.
+   * - 46
+     - For NOR2B and NOR3B the evaluation phase's differences were divided by
+       the return phase's mean, because no node of a NOR rises in evaluation.
+       A review of that change, given only the requirements and the plan,
+       found that it raises NOR3B's allowance from 0.044 fC to 0.479 fC for
+       cells named in a table, was chosen after the rows failed, and depends
+       on the load, since the same 0.32 fC over OR3B's own return mean of
+       13 fC would be 2.46 %.
+     - high
+     - Withdrawn. Every phase is taken over its own mean, and the two rows
+       stay open in ``signoff/pending``.
+     - ``tests/test_charge.py``, whose phase with a mean that is not positive
+       still fails.

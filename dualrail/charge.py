@@ -1,4 +1,3 @@
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,14 +28,6 @@ EXTRACTED = Path("build/extracted")
 # the cell compared with OR3DUMMY's A
 REFERENCE = "drt__or3b_1"
 PHASES = ("eval", "return")
-
-# No node of a NOR rises in its evaluation phase, where the supply gives only crowbar and coupling
-# charge (about 2 fC in NOR3B, below zero in NOR2B). The differences of that phase are taken over
-# the mean of the return phase, in which the same cycle charges the output and the lattice.
-OVER = {
-    "drt__nor2b_1": {"eval": "return"},
-    "drt__nor3b_1": {"eval": "return"},
-}
 
 # cells whose charges are printed with no spread, and why
 UNBOUNDED = {
@@ -123,23 +114,18 @@ def charges(data, cases):
     return found
 
 
-def spread(found, over=None):
-    """The larger over the phases of (largest - least) / mean * 100 over the cases, the mean being
-    that of the phase that over names, by default the phase itself. A mean that is not positive
-    gives no spread, and that fails."""
-    over = over or {}
+def spread(found):
+    """The larger over the phases of (largest - least) / mean * 100 over the cases. A phase whose
+    mean charge is not positive, as where the output falls and the supply gives only what the
+    couplings return, has no spread, and that fails."""
     if len(found) < 2:
         raise BenchError("a spread needs at least two inputs")
     worst = {}
     for phase in PHASES:
-        base = over.get(phase, phase)
-        values = [charge[phase] for charge in found.values()]
-        mean = sum(charge[base] for charge in found.values()) / len(found)
-        if not all(math.isfinite(value) for value in values) or not math.isfinite(mean):
-            raise BenchError(f"{phase} phase: a charge is not a number")
-        if mean <= 0:
-            raise BenchError(f"{base} phase: the mean {mean:.4g} is not positive")
-        worst[phase] = (max(values) - min(values)) / mean * 100
+        try:
+            worst[phase] = input_cap.spread([charge[phase] for charge in found.values()])
+        except input_cap.MeasurementError as error:
+            raise BenchError(f"{phase} phase: {error}") from None
     return max(worst.values()), worst
 
 
@@ -218,7 +204,7 @@ def main(argv):
         print(f"charge {argv[1]}: no spread, because {UNBOUNDED[argv[1]]}", file=sys.stderr)
         return 0
     try:
-        figure, worst = spread(found, OVER.get(argv[1]))
+        figure, worst = spread(found)
     except BenchError as error:
         print(f"charge {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -210,47 +210,6 @@ def test_spread_of_phase_without_positive_mean_fails(eval_values, return_values,
         charge.spread(phases(eval_values, return_values))
 
 
-# a NOR's evaluation phase, taken over the mean of its return phase
-
-NOR = {"eval": "return"}
-
-
-@pytest.mark.parametrize("share, fails", [(1.01, True), (0.99, False)])
-def test_borrowed_mean_past_limit(share, fails):
-    step = locked_max("charge_nor3b") / 100 * 20.0 * share
-    figure, worst = charge.spread(phases([2.0, 2.0 + step, 2.1], [20.0, 20.0, 20.0]), NOR)
-    assert worst["return"] == 0
-    assert figure == worst["eval"] == pytest.approx(step / 20.0 * 100)
-    assert (figure > locked_max("charge_nor3b")) == fails
-
-
-@pytest.mark.parametrize("eval_values, return_values", [
-    ([-0.26, -0.45], [19.35, 19.45]),
-    ([-0.45, -0.26], [19.45, 19.35]),
-])
-def test_borrowed_mean_takes_negative_eval_charges(eval_values, return_values):
-    figure, worst = charge.spread(phases(eval_values, return_values), NOR)
-    assert worst["eval"] == pytest.approx(0.19 / 19.4 * 100)
-    assert worst["return"] == pytest.approx(0.1 / 19.4 * 100)
-    assert figure == worst["eval"]
-
-
-def test_borrowed_mean_not_positive_fails():
-    with pytest.raises(charge.BenchError, match="return phase: .* not positive"):
-        charge.spread(phases([2.0, 2.1], [0.0, 0.0]), NOR)
-
-
-def test_borrowed_mean_of_nan_fails():
-    with pytest.raises(charge.BenchError, match="eval phase: a charge is not a number"):
-        charge.spread(phases([2.0, float("nan")], [20.0, 20.0]), NOR)
-
-
-def test_own_mean_where_no_phase_is_named():
-    found = phases([2.0, 2.2, 2.1], [20.0, 20.0, 20.0])
-    assert charge.spread(found)[1]["eval"] == pytest.approx(0.2 / 2.1 * 100)
-    assert charge.spread(found, NOR)[1]["eval"] == pytest.approx(0.2 / 20.0 * 100)
-
-
 # the whole bench
 
 def garbled(text):
@@ -304,15 +263,13 @@ def test_or3b_prints_every_charge(runs):
     assert found["spread_return_pct"] == pytest.approx(worst["return"], abs=1e-2)
 
 
-def test_nor2b_eval_phase_over_return_mean(runs):
+def test_nor2b_falling_output_fails_with_charges(runs):
     out, error, status = runs["drt__nor2b_1"]
-    assert status == 0, error
+    assert status == 1
+    assert "not positive" in error
     found = figures(out)
-    evals = [found[f"q_eval_{rail}_fc"] for rail in "ab"]
-    returns = [found[f"q_return_{rail}_fc"] for rail in "ab"]
-    assert sum(evals) < 0
-    assert found["spread_eval_pct"] == pytest.approx((max(evals) - min(evals)) / (sum(returns) / 2) * 100, abs=1e-2)
-    assert charge.OVER["drt__nor2b_1"] == NOR
+    assert {f"q_{phase}_{rail}_fc" for phase in charge.PHASES for rail in "ab"} <= set(found)
+    assert "spread_pct" not in found
 
 
 def test_c2_prints_charges_without_spread(runs):
