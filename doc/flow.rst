@@ -59,10 +59,10 @@ module), reads the DEF through the kit's KLayout layer map and takes every cell
 from its Magic GDS, never from its LEF, into ``build/block/final.gds``.
 ``[routed]`` in ``signoff/dualrail.toml`` names the three files.
 
-The block of the CI run of commit 85ad559 on 2026-12-20, as
-``build/block/figures.txt`` and OpenROAD's log give it. The block of commit
-2aa0b21 had the same size and cells, and 973.7 um of wire before OR3B was
-redrawn.
+The block of the CI run of commit a94baef on 2026-12-20, pinned to two cores,
+as ``build/block/figures.txt`` and OpenROAD's log give it. Before the five
+cells of that commit were added, the block of commit 85ad559 had 28 cells on
+a die of 47.80 x 47.56 um and 1021.3 um of wire.
 
 .. list-table::
    :header-rows: 1
@@ -71,28 +71,30 @@ redrawn.
    * - item
      - value
    * - die
-     - 47.80 x 47.56 um
+     - 49.04 x 48.80 um
    * - core
-     - 7 rows of 67 sites, 880.2 um2
+     - 7 rows, 919.6 um2
    * - cells of the netlist
-     - 28 (16 ``drt__c2_1``, 4 each of ``drt__or3b_1``, ``drt__or3dummy_1``
-       and ``drt__nor2b_1``), 488.0 um2
+     - 33 (16 ``drt__c2_1``, 4 each of ``drt__or3b_1``, ``drt__or3dummy_1``
+       and ``drt__nor2b_1``, and one each of ``drt__nor3b_1``,
+       ``drt__inv_1``, ``drt__inv_2``, ``drt__tiehi_1`` and
+       ``drt__tielo_1``), 527.4 um2
    * - taps and fills
-     - 23 ``drt__tap_1`` (14 of them endcaps), 186 ``drt__fill_1``
+     - 23 ``drt__tap_1``, 186 ``drt__fill_1``
    * - utilisation
-     - 55.4 % of the core, 60.3 % with the taps
+     - 57.3 % of the core, 62.0 % with the taps
    * - wire length
-     - 1021.3 um (met1 117.5, met2 756.8, met3 120.5, met4 26.5 um)
+     - 1002.0 um (met1 138.3, met2 739.1, met3 124.6 um, and the met4
+       straps)
    * - detailed routing
      - no violation
    * - run time
-     - 31 s for the block stage in the CI build, beside the
-       characterisation; for commit 2aa0b21, 64 s for ``make block`` alone on
-       two cores (``taskset -c 0,1``), of which pin access took 25 s
+     - 33 s for the block stage in the CI build on two cores, beside the
+       characterisation
 
 The wire length is the sum of the DEF's routed segments, which
 ``tests/test_routed.py`` compares with OpenROAD's own wire length of each net
-(1019.0 um for this block). All 28 signal pins of the block lie on one edge, where
+(1019.0 um for the block of commit 85ad559). The block's signal pins lie on one edge, where
 ``place_pins`` put them, and the flow is not driven by timing because it reads
 no Liberty.
 
@@ -150,15 +152,48 @@ check took 14 s of the sign-off. The CI run of commit 85ad559, which adds the
 charge bench and the redrawn OR3B, ran the build in 146 s, pytest in 124 s
 (397 tests and 3 expected misses) and signoff in 39 s.
 
+The CI run of commit a94baef, which adds ``drt__nor3b_1``, ``drt__inv_1``,
+``drt__inv_2``, ``drt__tiehi_1`` and ``drt__tielo_1``, was pinned to two cores
+(``CI=true taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME)
+on 2026-12-20, as on the two-core machine of the plan's budget. It ran the
+build in 343 s (the block stage 33 s of it), pytest in 144 s (471 tests and 3
+expected misses) and signoff in 119 s, of which ``spec`` took 87 s, ``arcs``
+80 s and ``logic`` 57 s, about 10 minutes in all. The budgets of the plan hold
+with room to spare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - budget
+     - limit
+     - CI run of a94baef on two cores
+   * - whole CI run
+     - 60 min
+     - about 10 min (606 s in the three stages)
+   * - characterisation of the leaf cells, both corners
+     - 14 min
+     - 356 s, below
+   * - routed block
+     - 5 min
+     - 33 s
+   * - ``signoff run`` without the macro
+     - 10 min
+     - 119 s
+   * - pytest
+     - 3 min
+     - 144 s
+
 Characterisation times
 ----------------------
 
-Each cell is characterised at each corner by one ngspice process, and the
-pool ran all eight at once on the 8 cores. The times below are the wall time
-of each process, from the CI run of commit a4c2287 on 2026-12-20, as
+Each cell is characterised at each corner by one ngspice process, and the pool
+has one worker for each core that the process may run on. The times below are
+the wall time of each process in the CI run of commit a94baef on two cores, as
 ``build/lib/times.csv`` records them. A transient is one arc at one point of
-the index, or one held state of C2; the leakage of the other cells is taken
-at operating points, which are counted with them.
+the index, or one held state of C2. The leakage of the other cells is taken at
+operating points, which are counted with them, and a tie has only its one
+operating point.
 
 .. list-table::
    :header-rows: 1
@@ -170,26 +205,47 @@ at operating points, which are counted with them.
      - ss_100C_1v60
    * - ``drt__c2_1``
      - 230
-     - 127.7 s
-     - 180.7 s
+     - 72.5 s
+     - 103.3 s
    * - ``drt__nor2b_1``
      - 199
-     - 22.4 s
-     - 34.1 s
+     - 14.5 s
+     - 22.6 s
    * - ``drt__or3b_1``
      - 298
-     - 96.2 s
-     - 154.1 s
+     - 50.7 s
+     - 102.1 s
    * - ``drt__or3dummy_1``
      - 100
-     - 48.3 s
-     - 72.9 s
+     - 25.5 s
+     - 49.3 s
+   * - ``drt__nor3b_1``
+     - 298
+     - 34.7 s
+     - 48.8 s
+   * - ``drt__inv_1``
+     - 100
+     - 19.0 s
+     - 11.8 s
+   * - ``drt__inv_2``
+     - 100
+     - 18.7 s
+     - 17.0 s
+   * - ``drt__tiehi_1``
+     - 1
+     - 5.5 s
+     - 5.4 s
+   * - ``drt__tielo_1``
+     - 1
+     - 6.4 s
+     - 4.6 s
 
-The eight processes add up to 736 s. In the CI run of commit 2aa0b21, whose characteriser is the same, they took 455 s in all, from 19.4 s for ``drt__nor2b_1`` at tt to 109.9 s for ``drt__c2_1`` at ss. The same characterisation of commit
-6f8f308, whose characteriser differs from a4c2287's only in an unused
-argument, pinned to two cores with ``taskset -c 0,1`` on 2026-12-20, took
-6 min 36 s, as on the two-core machine that the CI budget of 60 minutes
-assumes.
+The 18 processes add up to 612 s of one core. Most of a tie's time, and much
+of an inverter's, is ngspice loading the models. The five cells of this commit
+add 172 s, against the 1,000 s that the plan's budget allowed for them
+together with CDET2. The characterisation alone, run again with
+``taskset -c 0,1 make`` on the same clone after the CI run, took 356 s on the
+two cores, against the budget of 14 minutes.
 
 Bench times
 -----------
@@ -279,6 +335,30 @@ sign-off run makes only the tt runs of the other three.
    * - ``charge_c2``
      - 7.5 s
      - 7.9 s
+
+The benches of ``drt__nor3b_1`` were timed the same way on 2026-12-20, on the
+cell of commit cf4bbb4, pinned to two cores while a characterisation ran on
+two others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - bench
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - ``memoryless_nor3b``
+     - 4.5 s
+     - 3.4 s
+   * - ``input_cap_nor3b``
+     - 2.9 s
+     - 2.6 s
+   * - ``balance_nor3b``
+     - 1.6 s
+     - 1.9 s
+   * - ``charge_nor3b``
+     - 7.8 s
+     - 8.6 s
 
 The balance bench itself, run as ``python -m dualrail.balance CELL`` on the
 extracted netlist, took 0.4 to 0.6 s for each cell, most of it starting Python
