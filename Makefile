@@ -8,7 +8,7 @@ LOGIC = drt__c2_1 drt__nor2b_1 drt__or3b_1 drt__or3dummy_1 drt__nor3b_1 drt__inv
 	drt__tiehi_1 drt__tielo_1
 CORNERS = tt_025C_1v80 ss_100C_1v60
 
-LAYOUT = layout/rules.tcl layout/draw.tcl layout/or3.tcl layout/make.tcl
+LAYOUT = layout/rules.tcl layout/draw.tcl layout/or3.tcl layout/small.tcl layout/make.tcl
 VIEWS = $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef)
 
 # netlists of the characteriser, which the balance bench of drt__or3dummy_1 also compares with

@@ -167,9 +167,8 @@ endmodule
     assert simulate(tmp_path, models, bench, *flags) == [output for _, output in steps]
 
 
-@pytest.mark.parametrize("cell", sorted(TRUTH))
-def test_truth_table(models, tmp_path, cell):
-    inputs, outputs, function = TRUTH[cell]
+def truth_bench(cell, inputs, outputs, function):
+    """A bench that steps a cell through every input vector, and the outputs it must print."""
     ports = ", ".join(f".{pin}({pin})" for pin in inputs + outputs)
     declared = f"    reg {', '.join(inputs)};\n" if inputs else ""
     vectors = list(itertools.product((0, 1), repeat=len(inputs)))
@@ -185,7 +184,12 @@ module bench;
     end
 endmodule
 """
-    expected = ["".join(map(str, function(*vector))) for vector in vectors]
+    return bench, ["".join(map(str, function(*vector))) for vector in vectors]
+
+
+@pytest.mark.parametrize("cell", sorted(TRUTH))
+def test_truth_table(models, tmp_path, cell):
+    bench, expected = truth_bench(cell, *TRUTH[cell])
     assert simulate(tmp_path, models, bench) == expected
 
 
@@ -363,23 +367,7 @@ def test_ties_drive_a_constant_and_have_no_specify(added_models, cell, level):
 
 @pytest.mark.parametrize("cell", sorted(ADDED_TRUTH))
 def test_added_cells_truth_table(added_models, tmp_path, cell):
-    inputs, outputs, function = ADDED_TRUTH[cell]
-    ports = ", ".join(f".{pin}({pin})" for pin in inputs + outputs)
-    declared = f"    reg {', '.join(inputs)};\n" if inputs else ""
-    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
-    body = "\n".join(f"        {''.join(f'{pin} = {level}; ' for pin, level in zip(inputs, vector))}"
-                     f"#1 $display(\"out %b\", {{{', '.join(outputs)}}});" for vector in vectors)
-    bench = f"""`timescale 1ns / 1ps
-module bench;
-{declared}    wire {', '.join(outputs)};
-    {cell} dut ({ports});
-    initial begin
-{body}
-        $finish;
-    end
-endmodule
-"""
-    expected = ["".join(map(str, function(*vector))) for vector in vectors]
+    bench, expected = truth_bench(cell, *ADDED_TRUTH[cell])
     assert simulate(tmp_path, added_models, bench) == expected
 
 
