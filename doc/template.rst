@@ -404,8 +404,9 @@ piece and ``lo`` on its upper one. The tie pair is cross-coupled: the
 p-device gated by ``lo`` holds ``hi`` at VDD, and the n-device gated by ``hi``
 holds ``lo`` at VSS, so no gate is tied to a rail directly.
 
-``drt__inv_1`` has one gate column between a supply slot on the left and an
-output slot on the right, in n0 and p0. A poly arm at the first pad row runs
+The inverters and ties are drawn by ``drt::inverter`` and ``drt::tie`` in
+``layout/small.tcl``. ``drt__inv_1`` has one gate column between a supply slot
+on the left and an output slot on the right, in n0 and p0. A poly arm at the first pad row runs
 under the Y line to A's contact in the third site. ``drt__inv_2`` adds the n1
 and p1 rows under the same column, so that each device is two fingers stacked
 in the cell's height, with both sources of a type on one li1 line to their
