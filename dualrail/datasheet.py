@@ -93,7 +93,9 @@ DESCRIPTIONS = {
         "``drt__nor2b_1`` is a NOR2 that is balanced under the exchange of A and B. Its pull-up is two stacks in "
         "parallel, A over B and B over A, and its pull-down is two devices in parallel. The mid nodes of the "
         "stacks float only when A and B are both 1, which the dual-rail protocol never presents because its "
-        "inputs come from C-elements that never fire together.",
+        "inputs come from C-elements that never fire together. The row charge_nor2b has no figure and stands in "
+        "signoff/pending, because the evaluation phase's mean charge is below zero (the design review, "
+        "finding 39).",
         (("A", "NOR input, interchangeable with B"),
          ("B", "NOR input, interchangeable with A"),
          ("Y", "NOR of A and B"),
@@ -120,7 +122,9 @@ DESCRIPTIONS = {
         "devices join these nodes to the pair nodes pab, pbc and pca, and three devices join each pair node to Y "
         "through the remaining input, 12 p-devices in all. Every path from VDD to Y passes a device of each "
         "input. The pull-down is three devices in parallel. The inner nodes float only when two or more inputs "
-        "are 1, which the dual-rail protocol never presents.",
+        "are 1, which the dual-rail protocol never presents. The row charge_nor3b is not met and stands in "
+        "signoff/pending: no node rises in the evaluation phase, which draws only crowbar and coupling charge, "
+        "and B's lattice couplings cost more there than A's and C's (the design review, finding 44).",
         (("A", "NOR input, interchangeable with B and C"),
          ("B", "NOR input, interchangeable with A and C"),
          ("C", "NOR input, interchangeable with A and B"),
