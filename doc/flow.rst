@@ -159,7 +159,9 @@ on 2026-12-20, as on the two-core machine of the plan's budget. It ran the
 build in 343 s (the block stage 33 s of it), pytest in 144 s (471 tests and 3
 expected misses) and signoff in 119 s, of which ``spec`` took 87 s, ``arcs``
 80 s and ``logic`` 57 s, about 10 minutes in all. The budgets of the plan hold
-with room to spare.
+with room to spare. The CI run of commit b3fe2d8, whose cells and
+characteriser are the same, took 117 s for the build, 116 s for pytest (464
+tests and 3 expected misses) and 41 s for signoff on the 8 cores.
 
 .. list-table::
    :header-rows: 1
