@@ -59,8 +59,8 @@ proc drt::or3 {{nets {A B C}} {inverter 1}} {
 
     # n0: Y n VSS A n B VSS C n; the pads of n are cut short and widened, to
     # leave room for a VSS line under the A line
-    set first [expr {$inverter ? $s0 : $l0}]
-    drt::strip n $first $l3 $bn0 $w
+    set nstart [expr {$inverter ? $s0 : $l0}]
+    drt::strip n $nstart $l3 $bn0 $w
     foreach x [list {*}[expr {$inverter ? $s0 : ""}] $l0 $l2] {
         drt::dcon n $x $yn0
     }
