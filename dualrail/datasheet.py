@@ -55,6 +55,13 @@ class Description:
     ports: tuple
 
 
+INVERTER_PORTS = (("A", "inverter input"),
+                  ("Y", "inverse of A"),
+                  ("VDD", "power rail"),
+                  ("VSS", "ground rail"),
+                  ("VPB", "body of the p-devices (n-well)"),
+                  ("VNB", "body of the n-devices (substrate)"))
+
 DESCRIPTIONS = {
     "drt__tap_1": Description(
         "``drt__tap_1`` ties the n-well to VDD and the substrate to VSS. It contains no transistors and has no "
@@ -136,22 +143,12 @@ DESCRIPTIONS = {
     "drt__inv_1": Description(
         "``drt__inv_1`` is an inverter of one n-device and one p-device, both of the least width. It has no "
         "inner node, so the memoryless bench has no node to compare in it.",
-        (("A", "inverter input"),
-         ("Y", "inverse of A"),
-         ("VDD", "power rail"),
-         ("VSS", "ground rail"),
-         ("VPB", "body of the p-devices (n-well)"),
-         ("VNB", "body of the n-devices (substrate)"))),
+        INVERTER_PORTS),
     "drt__inv_2": Description(
         "``drt__inv_2`` is an inverter of twice the drive of ``drt__inv_1``. Each of its devices is folded into "
         "two fingers that are stacked in the cell's height. It has no inner node, so the memoryless bench has no "
         "node to compare in it.",
-        (("A", "inverter input"),
-         ("Y", "inverse of A"),
-         ("VDD", "power rail"),
-         ("VSS", "ground rail"),
-         ("VPB", "body of the p-devices (n-well)"),
-         ("VNB", "body of the n-devices (substrate)"))),
+        INVERTER_PORTS),
     "drt__tiehi_1": Description(
         "``drt__tiehi_1`` holds HI at VDD. HI is driven by a p-device whose gate, the inner node lo, is held at "
         "VSS by an n-device gated by HI. The cell has a single state, in which lo rests at VSS, and no history, "
