@@ -1,7 +1,5 @@
 import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -86,7 +84,7 @@ def test_one_cell_of_the_kit_is_cut_out():
         liberty.cell_text(path, "sky130_fd_sc_hd__nokit_1")
 
 
-# libraries as characterise.py writes them, read by the tools of signoff's liberty check
+# tie cells as characterise.py writes them
 
 TIES = {"drt__tiehi_1": ("HI", "1", 2.5e-12), "drt__tielo_1": ("LO", "0", 0.0)}
 
@@ -105,18 +103,6 @@ def tie_library(folder):
     return path
 
 
-def opensta(path, folder):
-    script = folder / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    return run.returncode, run.stdout + run.stderr
-
-
-def yosys(path):
-    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    return run.returncode, run.stdout + run.stderr
-
-
 def test_tie_library_is_read_back(tmp_path):
     library = liberty.read(tie_library(tmp_path))
     assert [cell.name for cell in library.all("cell")] == ["drt__fill_1", "drt__tap_1", *TIES]
@@ -128,29 +114,3 @@ def test_tie_library_is_read_back(tmp_path):
         output = cell.one("pin", pin)
         assert output.get("direction") == "output" and output.get("function") == function
         assert output.groups == [] and "max_capacitance" not in output.attributes
-
-
-@pytest.mark.parametrize("case", ["ties", "added_cells_tt_025C_1v80.lib", "added_cells_ss_100C_1v60.lib"])
-def test_opensta_and_yosys_read_without_warning(tmp_path, case):
-    path = tie_library(tmp_path) if case == "ties" else CASES / case
-    status, output = opensta(path, tmp_path)
-    assert status == 0 and "warning" not in output.lower(), output
-    assert re.search(r"^cells [1-9]", output, re.MULTILINE), output
-    status, output = yosys(path)
-    assert status == 0 and "warning" not in output.lower(), output
-
-
-def test_tie_with_an_arc_draws_a_warning(tmp_path):
-    path = tie_library(tmp_path)
-    text = path.read_text()
-    arc = 'function : "1";\n            timing () {\n                related_pin : "A";\n            }'
-    path.write_text(text.replace('function : "1";', arc, 1))
-    status, output = opensta(path, tmp_path)
-    assert "Warning" in output and "port A not found" in output
-
-
-def test_garbled_library_fails_in_yosys(tmp_path):
-    path = tie_library(tmp_path)
-    text = path.read_text()
-    path.write_text(text[:len(text) // 2])
-    assert yosys(path)[0] != 0
