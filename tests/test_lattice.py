@@ -59,13 +59,24 @@ def test_search_finds_two_unbroken_rows_where_they_exist():
     assert two_rows(edges, tuple("ABCABC")) == []
 
 
-def test_search_finds_the_halves_as_drawn():
+# the four strips of the drawing, as the template manual's table gives them
+DRAWN = (("VDD", "pa", "pab", "Y"), ("pab", "pb", "VDD", "pc"), ("pbc", "Y", "pca", "pa"), ("pca", "pc", "pbc", "pb"))
+
+
+def test_search_finds_the_strips_as_drawn():
     edges = lattice("drt__nor3b_1")
-    halves = strips(edges, tuple("ABC"))
-    assert len({device for half in halves for device in half}) == 12
+    found = strips(edges, tuple("ABC"))
+    drawn = []
+    for nodes in DRAWN:
+        devices = frozenset(number for number, (a, b, gate) in enumerate(edges)
+                            for index, column in enumerate("ABC")
+                            if gate == column and {a, b} == {nodes[index], nodes[index + 1]})
+        assert len(devices) == 3 and devices in found
+        drawn.append(devices)
+    assert frozenset().union(*drawn) == frozenset(range(12))
 
 
 @pytest.mark.parametrize("name", ["drt__nor3b_1", "drt__or3b_1"])
-def test_lattice_devices_have_every_input_twice_over(name):
+def test_lattice_has_four_devices_of_each_input(name):
     gates = sorted(gate for _, _, gate in lattice(name) if gate in "ABC")
     assert gates.count("A") == gates.count("B") == gates.count("C") == 4
