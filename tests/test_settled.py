@@ -1,0 +1,169 @@
+import pytest
+
+from benches import ROOT, VDD, kit_header
+from dualrail import cells, liberty, settled
+
+NOR3B = ROOT / "tests" / "fixtures" / "extracted_drt__nor3b_1.spice"
+CELL = cells.cell("drt__nor3b_1")
+
+# NOR3B's entries at 0.01 ns and 0.0005 pF (ps), as characterised after a set-up edge and a 2 ns wait
+# (delay from a rising input, fall transition, delay from a falling input, rise transition)
+AFTER_SETUP = {"A": (39.54, 38.32, 68.43, 73.83), "B": (39.27, 39.35, 69.66, 75.27), "C": (39.00, 38.93, 68.89, 74.79)}
+# and as this bench measured them from the settled state on the same netlist
+SETTLED = {"A": (40.01, 37.62, 74.35, 74.87), "B": (39.73, 38.69, 76.69, 76.80), "C": (39.47, 38.25, 75.68, 75.94)}
+
+
+def table(kind, value):
+    return f'{kind} ("del_1_7_7") {{ index_1("0.01"); index_2("0.0005"); values("{value / 1000:.6f}"); }}'
+
+
+def library(entries, drop=None):
+    """A library of NOR3B alone with one-entry tables; drop leaves one table of pin C out."""
+    timings = []
+    for pin, (fall, fall_slew, rise, rise_slew) in entries.items():
+        when = "&".join(f"!{other}" for other in "ABC" if other != pin)
+        tables = {"cell_fall": fall, "fall_transition": fall_slew, "cell_rise": rise, "rise_transition": rise_slew}
+        body = " ".join(table(kind, value) for kind, value in tables.items() if (pin, kind) != drop)
+        timings.append(f'timing () {{ related_pin : "{pin}"; timing_sense : "negative_unate"; when : "{when}"; '
+                       f'{body} }}')
+    return ('library ("case") { cell ("drt__nor3b_1") { pin ("Y") { direction : "output"; '
+            + " ".join(timings) + " } } }")
+
+
+@pytest.fixture(scope="module")
+def header(tmp_path_factory):
+    return kit_header(tmp_path_factory.mktemp("header") / "tt.spice")
+
+
+def measure(folder, header, text):
+    path = folder / "case.lib"
+    path.write_text(text)
+    return settled.measure(CELL.name, header, NOR3B, folder, "tt_025C_1v80", VDD, path)
+
+
+# the allowance
+
+@pytest.mark.parametrize("measured, table, over", [
+    (100e-12, 105.1e-12, True), (100e-12, 104.9e-12, False),
+    (100e-12, 94.9e-12, True), (100e-12, 95.1e-12, False),
+    (20e-12, 22.1e-12, True), (20e-12, 21.9e-12, False), (20e-12, 17.9e-12, True),
+])
+def test_allowance_is_five_percent_or_two_picoseconds(measured, table, over):
+    assert (settled.error_share(measured, table) > 1) == over
+
+
+@pytest.mark.parametrize("measured", [0.0, -1e-12, float("nan")])
+def test_measured_figure_that_is_no_time_fails(measured):
+    with pytest.raises(settled.BenchError):
+        settled.error_share(measured, 1e-12)
+
+
+@pytest.mark.parametrize("shares", [{"first": 0.4, "second": 1.2}, {"first": 1.2, "second": 0.4}])
+def test_worst_takes_the_largest_share(shares):
+    assert settled.worst(shares)[0] == 1.2
+    assert shares[settled.worst(shares)[1]] == 1.2
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(settled.BenchError):
+        settled.worst({})
+
+
+# conditions
+
+def test_side_levels_of_a_condition():
+    assert settled.side_levels(CELL, "A", "!B&!C") == (("B", 0), ("C", 0))
+    assert settled.side_levels(CELL, "B", "A & !C") == (("A", 1), ("C", 0))
+    assert settled.side_levels(cells.cell("drt__or3dummy_1"), "A", None) == ()
+
+
+@pytest.mark.parametrize("pin, when", [("A", "!B"), ("A", "!B&!D"), ("A", "!B|!C"), ("A", None), ("A", "!A&!B&!C")])
+def test_condition_that_leaves_an_input_open_fails(pin, when):
+    with pytest.raises(settled.BenchError):
+        settled.side_levels(CELL, pin, when)
+
+
+def test_condition_on_a_single_input_cell_fails():
+    with pytest.raises(settled.BenchError):
+        settled.side_levels(cells.cell("drt__or3dummy_1"), "A", "!B")
+
+
+# tables
+
+def test_one_entry_tables_give_one_point_each():
+    found = settled.points(liberty.parse(library(SETTLED)), CELL)
+    assert len(found) == 12
+    rise = next(point for point in found if point.pin == "B" and point.kind == "cell_rise")
+    assert (rise.rise, rise.output_rise, rise.side) == (False, True, (("A", 0), ("C", 0)))
+    assert rise.table == pytest.approx(76.69e-12)
+
+
+def test_missing_table_fails():
+    with pytest.raises(settled.BenchError, match="rise_transition"):
+        settled.points(liberty.parse(library(SETTLED, drop=("C", "rise_transition"))), CELL)
+
+
+def test_table_that_does_not_fit_its_index_fails():
+    text = library(SETTLED).replace('values("0.076690")', 'values("0.076690, 0.08")', 1)
+    with pytest.raises(settled.BenchError, match="does not fit"):
+        settled.points(liberty.parse(text), CELL)
+
+
+def test_garbled_library_fails(tmp_path, header):
+    with pytest.raises(liberty.LibertyError):
+        measure(tmp_path, header, library(SETTLED)[:-3])
+
+
+def test_missing_library_fails(tmp_path, header):
+    with pytest.raises(liberty.LibertyError):
+        settled.measure(CELL.name, header, NOR3B, tmp_path, "tt_025C_1v80", VDD, tmp_path / "none.lib")
+
+
+def test_cell_that_holds_a_state_fails(tmp_path, header):
+    with pytest.raises(settled.BenchError, match="holds a state"):
+        settled.measure("drt__c2_1", header, NOR3B, tmp_path, "tt_025C_1v80", VDD, tmp_path / "none.lib")
+
+
+# the log
+
+def log(planned):
+    return "\n".join(f"point{number} 40e-12 {VDD * (not point.output_rise)} {VDD * point.output_rise}"
+                     for number, point in enumerate(planned))
+
+
+def test_log_of_every_point_is_read():
+    planned = settled.points(liberty.parse(library(SETTLED)), CELL)
+    assert len(settled.results(log(planned), planned, VDD)) == 12
+
+
+def test_point_missing_from_the_log_fails():
+    planned = settled.points(liberty.parse(library(SETTLED)), CELL)
+    with pytest.raises(settled.BenchError, match="printed nothing"):
+        settled.results(log(planned[:-1]), planned, VDD)
+
+
+def test_failed_measure_in_the_log_fails():
+    planned = settled.points(liberty.parse(library(SETTLED)), CELL)[:1]
+    with pytest.raises(settled.BenchError, match="unreadable"):
+        settled.results("point0 $&found0 0 1.8", planned, VDD)
+
+
+@pytest.mark.parametrize("before, after", [(0.5, 0.0), (VDD, 0.1)])
+def test_output_away_from_its_rails_fails(before, after):
+    planned = [point for point in settled.points(liberty.parse(library(SETTLED)), CELL) if not point.output_rise]
+    with pytest.raises(settled.BenchError, match="the output goes"):
+        settled.results(f"point0 40e-12 {before} {after}", planned[:1], VDD)
+
+
+# ngspice
+
+def test_tables_set_up_with_a_short_wait_fail(tmp_path, header):
+    found = measure(tmp_path, header, library(AFTER_SETUP))
+    share, point = settled.worst({point: share for point, (_, share) in found.items()})
+    assert share > 1
+    assert point.kind == "cell_rise" and not point.rise
+
+
+def test_tables_from_the_settled_state_pass(tmp_path, header):
+    found = measure(tmp_path, header, library(SETTLED))
+    assert all(share < 0.1 for _, share in found.values())
