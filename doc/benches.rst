@@ -2,8 +2,9 @@ Own benches
 ===========
 
 The benches below judge what ``signoff`` does not: memory in the inner nodes,
-the symmetry of the device network, the balance of the input rails and the
-supply charge that each input draws. Each is
+the symmetry of the device network, the balance of the input rails, the
+supply charge that each input draws, and the Liberty's arcs after an input
+has rested for long. Each is
 a Python module in ``dualrail/`` that ``signoff`` runs as a ``[[bench]]``
 command, once for each corner, on the netlist that ``signoff extract`` writes.
 A module reads the corner's header and netlist from the ``SIGNOFF_*``
@@ -42,6 +43,10 @@ layout, and a netlist that lacks one is refused.
      - ``dualrail/charge.py``
      - ``spread_pct``, ``spread_PHASE_pct``, ``q_PHASE_INPUT_fc``, ``difference_PHASE_fc``
      - ``charge_*``
+   * - ``settled_CELL``
+     - ``dualrail/settled.py``
+     - ``error_share``, ``worst_ngspice_ps``, ``worst_table_ps``
+     - ``settled_*``
 
 Memory of the inner nodes
 -------------------------
@@ -262,6 +267,33 @@ over the phase, is therefore held under 2 % of the charge of the whole cycle
 rather than of the phase, so that a switching transient that the window cuts
 off still fails.
 
+Arcs from the settled state
+---------------------------
+
+A phase of the protocol may last any time, and a Liberty arc is read as the
+arc from the settled state of its condition. In NOR3B, OR3B and OR3DUMMY an
+input that is high pulls lattice nodes towards the low side through p-devices
+whose gates are low. These nodes reach a degraded level within nanoseconds and
+then creep down in subthreshold for microseconds, and the lower they are, the
+longer the pull-up takes to recharge them when the input falls.
+
+The settled bench reads every delay and transition table of the cell's output
+in the committed Liberty of the corner (``lib/drt__CORNER.lib``) and simulates
+each entry at the least load and at the least and the greatest slew. Every
+input holds its level before the edge from time zero, with the other inputs at
+the levels that the arc's ``when`` names, so the transient starts from the
+operating point. The edge comes at 0.2 ns as a straight ramp over slew / 0.6,
+the output carries the load, VPB and VNB have sources of their own, the time
+step is at most 2 ps, and the run ends 5 ns plus 300 ns for each pF of load
+after the end of the ramp. ngspice's own ``meas`` takes the 50 % delay and the 20 % to
+80 % transition, and the output must lie within 1 % of its rails before and
+after the edge. Each entry's error is divided by the sign-off's allowance for
+a table against ngspice, 5 % of the ngspice figure or 2 ps, whichever is
+larger, and ``error_share`` is the largest of these, which must be at most 1.
+The bench judges cells with a function only, because a cell that holds its
+state has more than one operating point. Every entry is written to the bench's
+log.
+
 Tests and second methods
 ------------------------
 
@@ -308,6 +340,15 @@ the failing inputs, they include the following cases.
   missing or wrong C2 load, a tail just past the guard and a phase whose mean
   is not positive each fail. NOR2B is refused with its charges printed, and
   C2 prints its charges with no spread.
+* The settled bench's allowance just past 5 % and just past 2 ps fails on
+  either side, and its worst is taken in either order. A condition that leaves
+  an input open, a missing table, a table that does not fit its index, a
+  missing or garbled Liberty, a cell that holds its state, and a log with a
+  missing or unreadable point each fail. On the fixture NOR3B at tt with
+  one-entry tables at 0.01 ns and 0.0005 pF, the entries that were
+  characterised 2 ns after a set-up edge fail (B falling to Y rising, 69.66 ps
+  in the table against 76.69 ps), and the entries that the bench itself
+  measured from the settled state pass within 0.1 of the allowance.
 * A copy of the extracted OR3B with 0.3 fF added from C to ``pa``
   (``tests/cases/charge_or3b_c_pa.spice``, written by ``planted()`` in the
   test from ``tests/fixtures/charge_drt__or3b_1.spice``) must fail

@@ -82,12 +82,25 @@ together, and ``signoff`` is given the same allowed set with ``legal``.
      - none
      - the cell's one state
 
-Before its measured edge, every transient drives the set-up edges that bring
-the cell into the arc's state, each followed by a wait of 2 ns plus 150 ns
-for each pF of load. C2 is therefore measured from the state that the
-protocol leaves it in, for example with Y high after B has fallen before A.
-The output must be within 1 % of the other rail before the edge and within
-1 % of its final rail at the end, or the run is refused.
+Every arc is measured from the settled state of its condition, because a phase
+of the protocol may last any time. In a cell with a function, the inputs hold
+their levels before the edge from time zero, so each transient starts from the
+operating point and the edge comes at 1 ns. A lattice node of NOR3B, OR3B or
+OR3DUMMY that only devices in subthreshold reach has then settled, although
+after an edge it creeps for microseconds. Such a node is lowest once settled,
+so the edge that recharges it is then slowest.
+
+C2 holds its state and has more than one operating point. Its transients
+start with every input low and drive the set-up edges that bring the cell
+into the arc's state, each followed by a wait of 2 ns plus 150 ns for each pF
+of load, so C2 is measured from the state that the protocol leaves it in, for
+example with Y high after B has fallen before A. C2 drives every inner node in
+every state. In a run of the characteriser on the extracted C2 at tt (0.01 ns
+and 1.5 ns, 0.0005 pF), waits of 4 ns and 6 ns changed no delay or transition
+by more than 0.001 ps.
+
+The output must be within 1 % of the other rail before the edge and within 1 %
+of its final rail at the end, or the run is refused.
 
 Measurements
 ------------
@@ -180,8 +193,10 @@ Tests
 
 ``tests/test_characterise.py`` checks the threshold crossings, delay and
 transition on waveforms built in the test, rising and falling, and a swapped
-edge or sense fails. One delay and slew point of OR3DUMMY is compared within
-2 % with a second ngspice deck that measures it with ``.meas``, and the
+edge or sense fails. OR3DUMMY's rising and falling arcs at 0.01 ns and
+0.0005 pF are compared within 2 % with a second ngspice deck that starts from
+the operating point and measures them with ``.meas``. There the falling arc
+was 5 % fast when it was measured 2 ns after a set-up edge. The
 energy at the largest load is compared with C V\ :sup:`2` of the load. A
 missing or garbled netlist, a netlist with other ports and an unknown corner
 fail, and a run of two cells at both corners through a wrapper of ngspice

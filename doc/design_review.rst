@@ -537,3 +537,9 @@ bench by a reviewer who read only the requirements and the plan.
        stay open in ``signoff/pending``.
      - ``tests/test_charge.py``, whose phase with a mean that is not positive
        still fails.
+   * - 47
+     - The lattice cells' falling-input arcs were measured before the
+       lattice settled, up to 10 % fast for NOR3B.
+     - high
+     - Transients of cells with a function start from the operating point.
+     - ``settled_nor3b``, ``settled_or3b`` and ``settled_or3dummy``.

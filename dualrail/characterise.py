@@ -25,7 +25,7 @@ DELAY = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
-# set-up edges, and the wait before the edge that is measured
+# set-up edges, and the wait before the first edge
 SETUP_RAMP = 20e-12
 LEAD = 1e-9
 
@@ -219,8 +219,8 @@ def schedule(inputs, setup, hold):
     return level, edges, at
 
 
-def pwl(edges, vdd):
-    points = [(0.0, 0.0)]
+def pwl(edges, vdd, start=0):
+    points = [(0.0, start * vdd)]
     for at, ramp, level in edges:
         points.append((at, points[-1][1]))
         points.append((at + ramp, level * vdd))
@@ -246,13 +246,22 @@ class Run:
 def event_run(cell, event, slew, load, vdd, name):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     hold = wait(load)
-    level, edges, at = schedule(cell.inputs, event.setup, hold)
+    if cell.function is not None:
+        # The inputs hold their levels before the edge from time zero, so the transient starts from the operating
+        # point. A lattice node that only devices in subthreshold reach creeps for microseconds after a set-up
+        # edge, and the edge is slowest once it has settled, which the protocol allows.
+        level, _, _ = schedule(cell.inputs, event.setup, 0.0)
+        start, edges, at = level, {pin: [] for pin in cell.inputs}, LEAD
+    else:
+        # a cell that holds its state has no single operating point, so its set-up edges start from all inputs low
+        start = {pin: 0 for pin in cell.inputs}
+        level, edges, at = schedule(cell.inputs, event.setup, hold)
     if level[event.pin] == int(event.rise):
         raise CharacteriseError(f"{cell.name}: {event.pin} is already {int(event.rise)} before its edge")
     edges[event.pin].append((at, ramp, int(event.rise)))
     stop = float(f"{at + ramp + hold:.6e}")
-    return Run(name, {pin: pwl(edges[pin], vdd) for pin in cell.inputs}, load, stop, event=event, slew=slew,
-               edge=at, ramp=ramp)
+    return Run(name, {pin: pwl(edges[pin], vdd, start[pin]) for pin in cell.inputs}, load, stop, event=event,
+               slew=slew, edge=at, ramp=ramp)
 
 
 def state_run(cell, state, load, vdd, name):

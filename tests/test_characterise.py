@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from benches import ROOT
-from dualrail import characterise, liberty, netlist
+from dualrail import cells, characterise, liberty, netlist
 
 FIXTURES = ROOT / "tests" / "fixtures"
 CASES = ROOT / "tests" / "cases"
@@ -102,32 +102,53 @@ def one_point(tmp_path, cell, slew, load, corner=TT):
 
 
 def test_delay_matches_a_second_simulation(tmp_path):
-    slew, load = 0.0531329, 0.0091529
+    # the least slew and load, where A's falling arc after a 2 ns set-up wait was 5 % fast
+    slew, load = 0.01, 0.0005
     result = one_point(tmp_path, "drt__or3dummy_1", slew, load)
-    rise = next(points for event, points in result["events"].items() if event.rise)[0][2]
 
-    # ngspice's own measure on a deck of its own, with a ramp from 0 to vdd over slew / 0.6
+    # ngspice's own measure on a deck of its own: one copy of the cell for each edge, each with a ramp over
+    # slew / 0.6 that starts from the operating point of the other level
     ramp = slew * 1e-9 / 0.6
-    deck = "\n".join([
-        "* second delay simulation",
-        f".lib {characterise.MODELS} tt",
-        ".temp 25",
-        f".include {NETLISTS['drt__or3dummy_1']}",
-        "Xcell A Y VDD VSS VPB VNB drt__or3dummy_1",
-        "Vsupply VDD 0 1.8", "Vground VSS 0 0", "Vnwell VPB 0 1.8", "Vsubstrate VNB 0 0",
-        f"Vinput A 0 pwl(0 0 1n 0 {1e-9 + ramp:.6e} 1.8)",
-        f"Cload Y 0 {load * 1e-12:.6e}",
-        ".control", "set num_threads=1", "tran 1p 5n 0 2p",
-        "meas tran tpd trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1",
-        "meas tran slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1",
-        'echo "tpd = $&tpd"', 'echo "slew = $&slew"', ".endc", ".end", ""])
-    (tmp_path / "second.sp").write_text(deck)
+    lines = ["* second delay simulation", f".lib {characterise.MODELS} tt", ".temp 25",
+             f".include {NETLISTS['drt__or3dummy_1']}",
+             "Vsupply VDD 0 1.8", "Vground VSS 0 0", "Vnwell VPB 0 1.8", "Vsubstrate VNB 0 0"]
+    measures = []
+    for edge, low, high in (("rise", 0, 1.8), ("fall", 1.8, 0)):
+        lines += [f"X{edge} a_{edge} y_{edge} VDD VSS VPB VNB drt__or3dummy_1",
+                  f"V{edge} a_{edge} 0 pwl(0 {low} 1n {low} {1e-9 + ramp:.6e} {high})",
+                  f"C{edge} y_{edge} 0 {load * 1e-12:.6e}"]
+        first, last = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
+        measures += [f"meas tran tpd_{edge} trig v(a_{edge}) val=0.9 {edge}=1 targ v(y_{edge}) val=0.9 {edge}=1",
+                     f"meas tran slew_{edge} trig v(y_{edge}) val={first} {edge}=1 targ v(y_{edge}) val={last} "
+                     f"{edge}=1",
+                     f'echo "tpd_{edge} = $&tpd_{edge}"', f'echo "slew_{edge} = $&slew_{edge}"']
+    lines += [".control", "set num_threads=1", "tran 1p 5n 0 2p"] + measures + [".endc", ".end", ""]
+    (tmp_path / "second.sp").write_text("\n".join(lines))
     output = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"}).stdout
-    found = dict(re.findall(r"^(tpd|slew) = (\S+)$", output, re.MULTILINE))
-    assert set(found) == {"tpd", "slew"}, output[-2000:]
-    assert rise["delay"] == pytest.approx(float(found["tpd"]), rel=0.02)
-    assert rise["transition"] == pytest.approx(float(found["slew"]), rel=0.02)
+    second = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+    assert len(second) == 4, output[-2000:]
+    for event, points in result["events"].items():
+        edge = "rise" if event.rise else "fall"
+        assert points[0][2]["delay"] == pytest.approx(second[f"tpd_{edge}"], rel=0.02)
+        assert points[0][2]["transition"] == pytest.approx(second[f"slew_{edge}"], rel=0.02)
+
+
+def test_cell_with_a_function_starts_from_its_levels_before_the_edge():
+    cell = cells.cell("drt__nor3b_1")
+    event = next(event for event in characterise.EVENTS[cell.name] if event.pin == "B" and not event.rise)
+    run = characterise.event_run(cell, event, 0.01e-9, 0.0005e-12, 1.8, "fall")
+    assert run.edge == characterise.LEAD
+    assert run.inputs["A"] == run.inputs["C"] == "[ 0.000000e+00 0 ]"
+    assert run.inputs["B"].startswith("[ 0.000000e+00 1.8 1.000000e-09 1.8 ")
+
+
+def test_cell_that_holds_its_state_is_set_up_from_every_input_low():
+    cell = cells.cell("drt__c2_1")
+    event = next(event for event in characterise.EVENTS[cell.name] if not event.rise and event.output is False)
+    run = characterise.event_run(cell, event, 0.01e-9, 0.0005e-12, 1.8, "fall")
+    assert run.edge == pytest.approx(characterise.LEAD + 3 * characterise.wait(0.0005e-12))
+    assert all(vector.startswith("[ 0.000000e+00 0 ") for vector in run.inputs.values())
 
 
 def test_energy_at_a_large_load_is_near_its_c_v_squared(tmp_path):

@@ -157,13 +157,20 @@ def test_output_away_from_its_rails_fails(before, after):
 
 # ngspice
 
-def test_tables_set_up_with_a_short_wait_fail(tmp_path, header):
-    found = measure(tmp_path, header, library(AFTER_SETUP))
-    share, point = settled.worst({point: share for point, (_, share) in found.items()})
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory, header):
+    return measure(tmp_path_factory.mktemp("settled"), header, library(SETTLED))
+
+
+def test_tables_from_the_settled_state_pass(measured):
+    assert len(measured) == 12
+    assert all(share < 0.1 for _, share in measured.values())
+
+
+def test_tables_set_up_with_a_short_wait_fail(measured):
+    kinds = ["cell_fall", "fall_transition", "cell_rise", "rise_transition"]
+    shares = {point: settled.error_share(found, AFTER_SETUP[point.pin][kinds.index(point.kind)] * 1e-12)
+              for point, (found, _) in measured.items()}
+    share, point = settled.worst(shares)
     assert share > 1
-    assert point.kind == "cell_rise" and not point.rise
-
-
-def test_tables_from_the_settled_state_pass(tmp_path, header):
-    found = measure(tmp_path, header, library(SETTLED))
-    assert all(share < 0.1 for _, share in found.values())
+    assert (point.pin, point.kind) == ("B", "cell_rise")

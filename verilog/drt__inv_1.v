@@ -36,7 +36,7 @@ module drt__inv_1 (
     not not0 (Y, A);
 
     specify
-        (A -=> Y) = (0.0905401022, 0.048070906);  // slew 0.0531329 ns, load 0.00356533 pF
+        (A -=> Y) = (0.0905403419, 0.048070906);  // slew 0.0531329 ns, load 0.00356533 pF
     endspecify
 
 endmodule

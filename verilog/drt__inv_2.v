@@ -36,7 +36,7 @@ module drt__inv_2 (
     not not0 (Y, A);
 
     specify
-        (A -=> Y) = (0.0682461671, 0.0385129061);  // slew 0.0531329 ns, load 0.00435958 pF
+        (A -=> Y) = (0.068246167, 0.0385129061);  // slew 0.0531329 ns, load 0.00435958 pF
     endspecify
 
 endmodule

@@ -38,8 +38,8 @@ module drt__nor2b_1 (
     nor nor0 (Y, A, B);
 
     specify
-        (A -=> Y) = (0.0951209656, 0.0515414385);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !B, fall when !B
-        (B -=> Y) = (0.0944832954, 0.0512318412);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !A, fall when !A
+        (A -=> Y) = (0.0960552572, 0.0515414385);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !B, fall when !B
+        (B -=> Y) = (0.0954039234, 0.0512318412);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !A, fall when !A
     endspecify
 
 endmodule

@@ -40,9 +40,9 @@ module drt__nor3b_1 (
     nor nor0 (Y, A, B, C);
 
     specify
-        (A -=> Y) = (0.1115972373, 0.0700515388);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !B&!C, fall when !B&!C
-        (B -=> Y) = (0.113415052, 0.0701216432);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !A&!C, fall when !A&!C
-        (C -=> Y) = (0.1125408457, 0.0697852208);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !A&!B, fall when !A&!B
+        (A -=> Y) = (0.1172037202, 0.0700515388);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !B&!C, fall when !B&!C
+        (B -=> Y) = (0.1200927907, 0.0701216432);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !A&!C, fall when !A&!C
+        (C -=> Y) = (0.1189588793, 0.0697852208);  // slew 0.0531329 ns, load 0.0027814 pF; rise when !A&!B, fall when !A&!B
     endspecify
 
 endmodule

@@ -40,9 +40,9 @@ module drt__or3b_1 (
     or or0 (Y, A, B, C);
 
     specify
-        (A +=> Y) = (0.1624627741, 0.1662549606);  // slew 0.0531329 ns, load 0.00347293 pF; rise when !B&!C, fall when !B&!C
-        (B +=> Y) = (0.1627559882, 0.1675993772);  // slew 0.0531329 ns, load 0.00347293 pF; rise when !A&!C, fall when !A&!C
-        (C +=> Y) = (0.1621709685, 0.1667741427);  // slew 0.0531329 ns, load 0.00347293 pF; rise when !A&!B, fall when !A&!B
+        (A +=> Y) = (0.1624627741, 0.1717648198);  // slew 0.0531329 ns, load 0.00347293 pF; rise when !B&!C, fall when !B&!C
+        (B +=> Y) = (0.1627559882, 0.1740826518);  // slew 0.0531329 ns, load 0.00347293 pF; rise when !A&!C, fall when !A&!C
+        (C +=> Y) = (0.1621709685, 0.1730432046);  // slew 0.0531329 ns, load 0.00347293 pF; rise when !A&!B, fall when !A&!B
     endspecify
 
 endmodule

@@ -36,7 +36,7 @@ module drt__or3dummy_1 (
     buf buf0 (Y, A);
 
     specify
-        (A +=> Y) = (0.1624596764, 0.1664944222);  // slew 0.0531329 ns, load 0.00347293 pF
+        (A +=> Y) = (0.1624596764, 0.1722301932);  // slew 0.0531329 ns, load 0.00347293 pF
     endspecify
 
 endmodule
