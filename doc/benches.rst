@@ -282,12 +282,14 @@ in the committed Liberty of the corner (``lib/drt__CORNER.lib``) and simulates
 each entry at the least load and at the least and the greatest slew. Every
 input holds its level before the edge from time zero, with the other inputs at
 the levels that the arc's ``when`` names, so the transient starts from the
-operating point. The edge comes at 0.2 ns as a straight ramp over slew / 0.6,
-the output carries the load, VPB and VNB have sources of their own, the time
-step is at most 2 ps, and the run ends 5 ns plus 300 ns for each pF of load
-after the end of the ramp. ngspice's own ``meas`` takes the 50 % delay and the 20 % to
-80 % transition, and the output must lie within 1 % of its rails before and
-after the edge. Each entry's error is divided by the sign-off's allowance for
+operating point. The edge comes at 0.2 ns as a straight ramp, the output
+carries the load, VPB and VNB have sources of their own, the time step is at
+most 2 ps, and the run ends 5 ns plus 300 ns for each pF of load after the end
+of the ramp. The ramp's length, the delay and the transition follow the
+thresholds in the library's header (50 % for delays and 20 % to 80 % for
+slews in this library), and a library that derates its slews is refused.
+ngspice's own ``meas`` takes the delay and the transition, and the output
+must lie within 1 % of its rails before and after the edge. Each entry's error is divided by the sign-off's allowance for
 a table against ngspice, 5 % of the ngspice figure or 2 ps, whichever is
 larger, and ``error_share`` is the largest of these, which must be at most 1.
 The bench judges cells with a function only, because a cell that holds its
@@ -341,14 +343,17 @@ the failing inputs, they include the following cases.
   is not positive each fail. NOR2B is refused with its charges printed, and
   C2 prints its charges with no spread.
 * The settled bench's allowance just past 5 % and just past 2 ps fails on
-  either side, and its worst is taken in either order. A condition that leaves
-  an input open, a missing table, a table that does not fit its index, a
-  missing or garbled Liberty, a cell that holds its state, and a log with a
-  missing or unreadable point each fail. On the fixture NOR3B at tt with
-  one-entry tables at 0.01 ns and 0.0005 pF, the entries that were
-  characterised 2 ns after a set-up edge fail (B falling to Y rising, 69.66 ps
-  in the table against 76.69 ps), and the entries that the bench itself
-  measured from the settled state pass within 0.1 of the allowance.
+  either side, and its worst is taken in either order. The ramp follows the
+  library's slew thresholds for each edge. A threshold that is missing, not a
+  number or out of range, a lower slew threshold above its upper one, a
+  derated slew, a condition that leaves an input open, a missing table, a
+  table that does not fit its index, a missing or garbled Liberty, a cell that
+  holds its state, and a log with a missing or unreadable point each fail. On
+  the fixture NOR3B at tt with one-entry tables at 0.01 ns and 0.0005 pF, the
+  entries that were characterised 2 ns after a set-up edge fail (B falling to
+  Y rising, 69.66 ps in the table against 76.69 ps), and the entries that the
+  bench itself measured from the settled state pass within 0.1 of the
+  allowance.
 * A copy of the extracted OR3B with 0.3 fF added from C to ``pa``
   (``tests/cases/charge_or3b_c_pa.spice``, written by ``planted()`` in the
   test from ``tests/fixtures/charge_drt__or3b_1.spice``) must fail

@@ -95,9 +95,9 @@ start with every input low and drive the set-up edges that bring the cell
 into the arc's state, each followed by a wait of 2 ns plus 150 ns for each pF
 of load, so C2 is measured from the state that the protocol leaves it in, for
 example with Y high after B has fallen before A. C2 drives every inner node in
-every state. In a run of the characteriser on the extracted C2 at tt (0.01 ns
-and 1.5 ns, 0.0005 pF), waits of 4 ns and 6 ns changed no delay or transition
-by more than 0.001 ps.
+every state. In runs of the characteriser on 2026-12-20 on the extracted C2 of
+commit aad3319 at tt (0.01 ns and 1.5 ns, 0.0005 pF), waits of 4 ns and 6 ns
+changed no delay or transition by more than 0.001 ps.
 
 The output must be within 1 % of the other rail before the edge and within 1 %
 of its final rail at the end, or the run is refused.
@@ -195,8 +195,8 @@ Tests
 transition on waveforms built in the test, rising and falling, and a swapped
 edge or sense fails. OR3DUMMY's rising and falling arcs at 0.01 ns and
 0.0005 pF are compared within 2 % with a second ngspice deck that starts from
-the operating point and measures them with ``.meas``. There the falling arc
-was 5 % fast when it was measured 2 ns after a set-up edge. The
+the operating point and measures them with ``.meas``. At that point a falling
+arc measured 2 ns after a set-up edge is 5 % fast. The
 energy at the largest load is compared with C V\ :sup:`2` of the load. A
 missing or garbled netlist, a netlist with other ports and an unknown corner
 fail, and a run of two cells at both corners through a wrapper of ngspice

@@ -163,6 +163,14 @@ with room to spare. The CI run of commit b3fe2d8, whose cells and
 characteriser are the same, took 117 s for the build, 116 s for pytest (464
 tests and 3 expected misses) and 41 s for signoff on the 8 cores.
 
+The CI run of commit aad3319, whose characteriser starts the arcs of the cells
+with a function from the operating point and whose sign-off adds the three
+``settled_*`` benches, took 167 s for the build, 229 s for pytest (494 tests
+and 3 expected misses) and 77 s for signoff on the 8 cores, with ``spec`` at
+51 s. The same machine characterised C2 at tt in 98.1 s in that run, against
+72.5 s on two cores in the run of a94baef, so it ran slower than on that day.
+It was not run on two cores, so the budgets below are not measured for it.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40

@@ -53,7 +53,7 @@ class CharacteriseError(Exception):
 
 @dataclass(frozen=True)
 class Event:
-    """An edge on one input after a sequence of set-up edges.
+    """An edge on one input, from the levels that a sequence of set-up steps leaves.
 
     output is True or False for the output edge that follows, and None where the
     output holds (an input that moves alone); when is the Liberty condition.

@@ -5,10 +5,7 @@ from pathlib import Path
 
 from dualrail import cells, liberty, netlist, spice
 
-# the library's thresholds, and the sign-off's bar for a table against ngspice
-DELAY = 0.5
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
+# the sign-off's bar for a table against ngspice
 SHARE = 0.05
 FLOOR = 2e-12
 
@@ -101,6 +98,34 @@ def points(library, cell):
     return found
 
 
+@dataclass(frozen=True)
+class Thresholds:
+    """Shares of VDD that the library measures at, for a rising and a falling edge."""
+    input: dict
+    output: dict
+    low: dict
+    high: dict
+
+
+def thresholds(library):
+    def share(name, edge):
+        try:
+            value = float(library.get(f"{name}_threshold_pct_{edge}")) / 100
+        except ValueError:
+            raise BenchError(f"{name}_threshold_pct_{edge} is not a number") from None
+        if not 0 < value < 1:
+            raise BenchError(f"{name}_threshold_pct_{edge} is {value * 100:g} %, not between 0 and 100")
+        return value
+
+    found = Thresholds(*({edge: share(name, edge) for edge in ("rise", "fall")}
+                         for name in ("input", "output", "slew_lower", "slew_upper")))
+    if float(library.attributes.get("slew_derate_from_library", 1)) != 1:
+        raise BenchError("the library derates its slews, which this bench does not")
+    if any(found.low[edge] >= found.high[edge] for edge in found.low):
+        raise BenchError("a lower slew threshold is not below its upper one")
+    return found
+
+
 def error_share(measured, table):
     """Error of a table entry over the sign-off's allowance, 5 % of ngspice or 2 ps, whichever is larger."""
     if not measured > 0:
@@ -116,7 +141,7 @@ def worst(shares):
     return shares[point], point
 
 
-def deck(cell, subckt, header, path, planned, vdd):
+def deck(cell, subckt, header, path, planned, vdd, levels):
     lines = [f"* {cell.name}: arcs from the settled state", f".include {Path(header).resolve()}",
              f".include {Path(path).resolve()}", "", "vsupply vdd 0 {vdd}", "vground vss 0 0",
              "vnwell vpb 0 {vdd}", "vsubstrate vnb 0 0"]
@@ -129,7 +154,9 @@ def deck(cell, subckt, header, path, planned, vdd):
 
     lines += ["", ".control", "set num_threads=1"]
     for number, point in enumerate(planned):
-        ramp = point.slew / (SLEW_HIGH - SLEW_LOW)
+        source = "rise" if point.rise else "fall"
+        edge = "rise" if point.output_rise else "fall"
+        ramp = point.slew / (levels.high[source] - levels.low[source])
         stop = LEAD + ramp + WAIT + WAIT_PER_FARAD * point.load
         side = dict(point.side)
         for pin in cell.inputs:
@@ -142,13 +169,12 @@ def deck(cell, subckt, header, path, planned, vdd):
             lines.append(f"alter @vinput_{pin.lower()}[pwl] = {vector}")
         lines.append(f"alter cload c = {point.load:.6e}")
         lines.append(f"tran 1e-13 {stop:.6e} 0 {MAX_STEP:g}")
-        edge = "rise" if point.output_rise else "fall"
-        source = "rise" if point.rise else "fall"
         if point.kind.startswith("cell_"):
-            lines.append(f"meas tran found{number} trig v({point.pin.lower()}) val={DELAY * vdd:g} {source}=1 "
-                         f"targ v({output}) val={DELAY * vdd:g} {edge}=1")
+            lines.append(f"meas tran found{number} trig v({point.pin.lower()}) val={levels.input[source] * vdd:g} "
+                         f"{source}=1 targ v({output}) val={levels.output[edge] * vdd:g} {edge}=1")
         else:
-            first, last = (SLEW_LOW, SLEW_HIGH) if point.output_rise else (SLEW_HIGH, SLEW_LOW)
+            low, high = levels.low[edge], levels.high[edge]
+            first, last = (low, high) if point.output_rise else (high, low)
             lines.append(f"meas tran found{number} trig v({output}) val={first * vdd:g} {edge}=1 "
                          f"targ v({output}) val={last * vdd:g} {edge}=1")
         lines.append(f"meas tran before{number} find v({output}) at={LEAD:.6e}")
@@ -186,7 +212,7 @@ def measure(name, header, path, folder, corner, vdd, library_path=None):
     netlist.require(subckt, cell.ports, ())
     library = liberty.read(library_path or LIBERTY.format(corner=corner))
     planned = points(library, cell)
-    log = spice.run(deck(cell, subckt, header, path, planned, vdd), folder, "settled")
+    log = spice.run(deck(cell, subckt, header, path, planned, vdd, thresholds(library)), folder, "settled")
     return results(log, planned, vdd)
 
 

@@ -17,7 +17,11 @@ def table(kind, value):
     return f'{kind} ("del_1_7_7") {{ index_1("0.01"); index_2("0.0005"); values("{value / 1000:.6f}"); }}'
 
 
-def library(entries, drop=None):
+HEADER = {f"{name}_threshold_pct_{edge}": value for name, value in
+          (("input", 50), ("output", 50), ("slew_lower", 20), ("slew_upper", 80)) for edge in ("rise", "fall")}
+
+
+def library(entries, drop=None, header=HEADER):
     """A library of NOR3B alone with one-entry tables; drop leaves one table of pin C out."""
     timings = []
     for pin, (fall, fall_slew, rise, rise_slew) in entries.items():
@@ -26,7 +30,8 @@ def library(entries, drop=None):
         body = " ".join(table(kind, value) for kind, value in tables.items() if (pin, kind) != drop)
         timings.append(f'timing () {{ related_pin : "{pin}"; timing_sense : "negative_unate"; when : "{when}"; '
                        f'{body} }}')
-    return ('library ("case") { cell ("drt__nor3b_1") { pin ("Y") { direction : "output"; '
+    attributes = " ".join(f"{name} : {value};" for name, value in header.items())
+    return (f'library ("case") {{ {attributes} cell ("drt__nor3b_1") {{ pin ("Y") {{ direction : "output"; '
             + " ".join(timings) + " } } }")
 
 
@@ -86,6 +91,38 @@ def test_condition_that_leaves_an_input_open_fails(pin, when):
 def test_condition_on_a_single_input_cell_fails():
     with pytest.raises(settled.BenchError):
         settled.side_levels(cells.cell("drt__or3dummy_1"), "A", "!B")
+
+
+# thresholds
+
+def test_thresholds_of_the_library():
+    found = settled.thresholds(liberty.parse(library(SETTLED, header={**HEADER, "slew_upper_threshold_pct_fall": 70})))
+    assert (found.input["rise"], found.output["fall"], found.low["rise"]) == (0.5, 0.5, 0.2)
+    assert (found.high["rise"], found.high["fall"]) == (0.8, 0.7)
+
+
+def test_ramp_follows_the_slew_thresholds():
+    header = {**HEADER, "slew_lower_threshold_pct_fall": 30, "slew_upper_threshold_pct_fall": 70}
+    text = library(SETTLED, header=header)
+    planned = settled.points(liberty.parse(text), CELL)
+    deck = settled.deck(CELL, settled.netlist.read(NOR3B, CELL.name), NOR3B, NOR3B, planned, VDD,
+                        settled.thresholds(liberty.parse(text)))
+    falling = next(number for number, point in enumerate(planned) if not point.rise)
+    rising = next(number for number, point in enumerate(planned) if point.rise)
+    ends = [float(line.split()[-3]) for line in deck.splitlines() if line.startswith("alter @vinput_")
+            and len(line.split()) == 11]
+    # each point alters three sources, and only the moving one has a ramp
+    assert ends[falling] - settled.LEAD == pytest.approx(0.01e-9 / 0.4)
+    assert ends[rising] - settled.LEAD == pytest.approx(0.01e-9 / 0.6)
+
+
+@pytest.mark.parametrize("name, value", [("input_threshold_pct_rise", None), ("output_threshold_pct_fall", 100),
+                                         ("slew_lower_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", "x"),
+                                         ("slew_derate_from_library", 0.5)])
+def test_thresholds_that_do_not_fit_fail(name, value):
+    header = {key: item for key, item in {**HEADER, name: value}.items() if item is not None}
+    with pytest.raises((settled.BenchError, liberty.LibertyError)):
+        settled.thresholds(liberty.parse(library(SETTLED, header=header)))
 
 
 # tables
