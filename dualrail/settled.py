@@ -108,18 +108,22 @@ class Thresholds:
 
 
 def thresholds(library):
-    def share(name, edge):
+    def number(key, text):
         try:
-            value = float(library.get(f"{name}_threshold_pct_{edge}")) / 100
+            return float(text)
         except ValueError:
-            raise BenchError(f"{name}_threshold_pct_{edge} is not a number") from None
+            raise BenchError(f"{key} is not a number") from None
+
+    def share(name, edge):
+        key = f"{name}_threshold_pct_{edge}"
+        value = number(key, library.get(key)) / 100
         if not 0 < value < 1:
             raise BenchError(f"{name}_threshold_pct_{edge} is {value * 100:g} %, not between 0 and 100")
         return value
 
     found = Thresholds(*({edge: share(name, edge) for edge in ("rise", "fall")}
                          for name in ("input", "output", "slew_lower", "slew_upper")))
-    if float(library.attributes.get("slew_derate_from_library", 1)) != 1:
+    if number("slew_derate_from_library", library.attributes.get("slew_derate_from_library", 1)) != 1:
         raise BenchError("the library derates its slews, which this bench does not")
     if any(found.low[edge] >= found.high[edge] for edge in found.low):
         raise BenchError("a lower slew threshold is not below its upper one")

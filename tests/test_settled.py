@@ -1,7 +1,7 @@
 import pytest
 
 from benches import ROOT, VDD, kit_header
-from dualrail import cells, liberty, settled
+from dualrail import cells, liberty, netlist, settled
 
 NOR3B = ROOT / "tests" / "fixtures" / "extracted_drt__nor3b_1.spice"
 CELL = cells.cell("drt__nor3b_1")
@@ -105,7 +105,7 @@ def test_ramp_follows_the_slew_thresholds():
     header = {**HEADER, "slew_lower_threshold_pct_fall": 30, "slew_upper_threshold_pct_fall": 70}
     text = library(SETTLED, header=header)
     planned = settled.points(liberty.parse(text), CELL)
-    deck = settled.deck(CELL, settled.netlist.read(NOR3B, CELL.name), NOR3B, NOR3B, planned, VDD,
+    deck = settled.deck(CELL, netlist.read(NOR3B, CELL.name), NOR3B, NOR3B, planned, VDD,
                         settled.thresholds(liberty.parse(text)))
     falling = next(number for number, point in enumerate(planned) if not point.rise)
     rising = next(number for number, point in enumerate(planned) if point.rise)
@@ -118,7 +118,7 @@ def test_ramp_follows_the_slew_thresholds():
 
 @pytest.mark.parametrize("name, value", [("input_threshold_pct_rise", None), ("output_threshold_pct_fall", 100),
                                          ("slew_lower_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", "x"),
-                                         ("slew_derate_from_library", 0.5)])
+                                         ("slew_derate_from_library", 0.5), ("slew_derate_from_library", "x")])
 def test_thresholds_that_do_not_fit_fail(name, value):
     header = {key: item for key, item in {**HEADER, name: value}.items() if item is not None}
     with pytest.raises((settled.BenchError, liberty.LibertyError)):
