@@ -118,9 +118,10 @@ Measurements
      - 20 % to 80 % of the output edge
    * - internal energy
      - the energy that the VDD and VPB sources give from the start of the
-       input edge to the end of the run, less the leakage taken as the mean
-       over the last tenth of the window, and less C V\ :sup:`2` of the load
-       where the output rises
+       input edge to the end of the run, 2 ns plus 150 ns for each pF of load
+       after the edge, less the leakage taken as the mean over the last tenth
+       of the window, and less C V\ :sup:`2` of the load where the output
+       rises
    * - input energy
      - the same, for an input of C2 that moves alone, as ``internal_power`` of
        the input pin with its condition
@@ -131,6 +132,10 @@ Measurements
      - the power of every source (VDD, VPB and the inputs) at the operating
        point; for C2, whose state is held, the mean over the last 100 ns of a
        1 us hold after the set-up edges
+
+In NOR3B, OR3B and OR3DUMMY a rising input leaves lattice nodes that draw
+charge from VPB for microseconds after this window, and the tables leave that
+charge out.
 
 Leakage is taken at the operating point because an inner node that only
 devices in subthreshold reach settles for far longer than any transient. In
